@@ -7,17 +7,40 @@ XSCHEM_TCL := set undo_type memory; set top_is_subckt 1
 CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists clean
+RTL        := rtl/search_logic.sv
+PRESET     := benches/rtl/search_logic_preset.sv
+LOGIC      := build/rtl/search_logic build/rtl/search_logic_preset build/rtl/search_ideal
 
-all: netlists
+.PHONY: all netlists logic test clean
+
+all: netlists logic
 
 netlists: $(NETLISTS)
+
+logic: $(LOGIC)
+
+# compile the logic for d_cosim and the ideal-plant bench
+build/rtl/search_logic: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+build/rtl/search_logic_preset: $(RTL) $(PRESET)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s search_logic_preset $^
+
+build/rtl/search_ideal: $(RTL) $(PRESET) benches/rtl/search_ideal.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s search_ideal $^
 
 # netlist one leaf cell
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl '$(XSCHEM_TCL)' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# project tests
+test: all
+	tclsh tests/all.tcl
 
 clean:
 	rm -rf build

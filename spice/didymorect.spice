@@ -25,11 +25,10 @@ xcore vdd vss sense clk phase both strobe trim0 trim1 trim2 trim3 trim4 nbias pb
 abridge_in [lclk rst_n search trim_test decision] [d_clk d_rst_n d_search d_trim_test d_decision] logic_in
 .model logic_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-10 fall_delay=1e-10
 
-* search logic, compiled from rtl/search_logic.sv
+* search logic; the model search_logic binds the compiled RTL (spice/search_logic.spice)
 alogic [d_clk d_rst_n d_search d_trim_test d_decision]
 + [d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_phase d_both d_bias_on d_bypass d_busy d_cfg2 d_cfg1 d_cfg0]
 + search_logic
-.model search_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/search_logic"] delay=1e-12
 
 * The bridge inverts each output so that the kit inverter behind it restores the polarity
 * and gives the analog blocks real edges and drive.

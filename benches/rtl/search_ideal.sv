@@ -1,0 +1,84 @@
+// search logic with an ideal plant
+`timescale 1ns / 1ps
+
+module search_ideal;
+
+    // pin timing of the transistor benches (benches/inc/pins.inc); a climb from a preset
+    // start has no reset and its first clock edge later
+    localparam realtime T_RESET  = 200ns;
+    localparam realtime T_SEARCH = 1us;
+    localparam realtime T_LOGIC  = 400ns;
+    realtime            t_clock;
+    realtime            t_sample;
+    logic               sweep;
+
+    logic       clk = 1'b0;
+    logic       lclk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       search = 1'b0;
+    logic       trim_test = 1'b0;
+    logic       decision = 1'b0;
+    logic [6:0] sel;
+    logic       phase, both, bias_on, bypass, busy;
+    logic [2:0] cfg;
+
+    search_logic_preset dut (
+        .clk(lclk), .rst_n, .search, .trim_test, .decision,
+        .sel, .phase, .both, .bias_on, .bypass, .busy, .cfg
+    );
+
+    real current [5];
+    real held_a = 0.0;
+    real held_b = 0.0;
+    int  periods;
+
+    // clock and the delayed logic clock
+    initial begin
+        sweep = $test$plusargs("sweep");
+        t_clock = sweep ? 2us : 6us;
+        t_sample = sweep ? 2us : -4us;
+        #(t_clock);
+        forever begin
+            clk = 1'b1;
+            #5us clk = 1'b0;
+            #5us;
+        end
+    end
+    always @(clk) lclk <= #(T_LOGIC) clk;
+
+    // hold what the low half tracked, compare just after the rising edge
+    always @(posedge clk) begin
+        if (both || !phase) held_a = current[cfg];
+        if (both || phase) held_b = current[cfg];
+        #50ns decision = held_a > held_b;
+    end
+
+    initial begin
+        foreach (current[i]) begin
+            real value;
+            if (!$value$plusargs($sformatf("i%0d=%%f", i), value))
+                $fatal(1, "search_ideal: +i%0d=<current> missing", i);
+            current[i] = value;
+        end
+        if (!$value$plusargs("periods=%d", periods) || periods < 1 || periods > 12)
+            $fatal(1, "search_ideal: +periods=1..12 missing");
+
+        // configuration in each period, read where the transistor bench reads it
+        #1;
+        if (sweep) begin
+            #(T_RESET) rst_n = 1'b0;
+            #300ns rst_n = 1'b1;
+            #(T_SEARCH - T_RESET - 300ns) search = 1'b1;
+            #(t_clock - T_SEARCH + t_sample - 1ns);
+        end else begin
+            search = 1'b1;
+            #(t_clock + t_sample - 1ns);
+        end
+        for (int k = 0; k < periods; k++) begin
+            $display("period %0d cfg %0d busy %0d", k, cfg, busy);
+            #10us;
+        end
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,51 @@
+# one search step in both orders on transistors
+
+source [file join [file dirname [info script]] search.tcl]
+
+if {![info exists env(SIGNOFF_PRF_DBM)]} {
+    error "SIGNOFF_PRF_DBM is not set: the row gives the input power"
+}
+set prf_dbm $env(SIGNOFF_PRF_DBM)
+set trim_code 16
+set vdd $env(SIGNOFF_VDD)
+
+# rectifier alone in every configuration
+set currents [search::config_currents $prf_dbm]
+dict for {cfg current} $currents {
+    search::say "configuration $cfg ([lindex $search::stages $cfg] stages): $current uA"
+}
+
+# pair closest above the step limit, started from each end
+lassign [search::choose_pair $currents] lower upper ratio
+search::say "pair $lower and $upper, ratio [format %.3f $ratio]"
+set ideal_down [search::ideal_sequence $upper $currents 3]
+set ideal_up [search::ideal_sequence $lower $currents 4]
+set orders [expr {1 + ($lower == 0 || [lindex $ideal_up 2] == $upper)}]
+if {$lower == 0 || [lindex $ideal_up 2] != $upper} {
+    set ideal_up [lrange $ideal_up 0 2]
+}
+
+# both runs in parallel
+set jobs [dict create]
+foreach {name start ideal} [list from_upper $upper $ideal_down from_lower $lower $ideal_up] {
+    set dir [file join $env(SIGNOFF_DIR) $name]
+    file mkdir $dir
+    search::write_file [file join $dir run.sp] [search::whole_deck $start $prf_dbm [llength $ideal] $trim_code]
+    dict set jobs $name $dir
+}
+set logs [search::run_all $jobs]
+
+set correct 1
+set judged 0
+foreach {name ideal} [list from_upper $ideal_down from_lower $ideal_up] {
+    set actual [search::whole_sequence [dict get $logs $name] [llength $ideal] $vdd]
+    lassign [search::judge $actual $ideal $currents] ok count why
+    search::say "$name: whole circuit $actual, ideal $ideal: $why"
+    set correct [expr {$correct && $ok}]
+    incr judged $count
+}
+
+puts "pair_ratio = [format %.4f $ratio]"
+puts "pair_orders = $orders"
+puts "decisions_judged = $judged"
+puts "correct = $correct"

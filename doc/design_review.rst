@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was read, before any design work, by reviewers who had only the specification and the plan. Each finding below names a case that broke the plan, the fix that the design carries, and the test or run that covers it. A second reading of the plan added the cases S1 to S5. A finding whose part is not built yet names the part and is listed in ``signoff/pending``.
+
+First reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - A sensor from rgnd to vss with rgnd above vss has V_GS = 0, and every rgnd-side switch held off at vss conducts.
+     - Sensor NMOS drain on vss, source on rgnd, with its drain-source voltage held small by a loop. Off switches on rgnd see at most that voltage.
+     - ``search_whole`` and ``search_step`` (whole circuit), ``sensor_loop``, ``sensor_dc``
+   * - R2
+     - serious
+     - A diode sensor drops 0.1 to 0.3 V, so the rectifier is ranked well above its delivery voltage and the search picks one step too many stages.
+     - Regulated sensor with a small drop. Accuracy is scored on current delivered with the bypass closed.
+     - ``search_whole`` (delivered current from rectifier runs with the bypass closed), accuracy rows of the model (not built yet)
+   * - R3
+     - serious
+     - A diode sensor at fast_hot and 2 uA falls out of the log law, and a 15% step gives less than the error stack.
+     - Constant drain-source voltage keeps the gate at n U_T ln I at every current. The sense window is positive, with boosted hold-switch gates.
+     - ``sensor_dc`` and ``sensor_loop`` at every corner, ``search_step`` at -15 dBm at fast_hot
+   * - R4
+     - serious
+     - A later search from 12 stages has no step up in stage count and stops.
+     - At either end of the list the first probe goes to the only neighbour.
+     - RTL sequence bench (climbs from configuration 0 and 4), ``search_step`` from either end of its pair
+   * - R5
+     - serious
+     - ``trim_test`` alone leaves the bias off, so the tester's search sees no tail current.
+     - ``trim_test`` enables bias and strobe, keeps the configuration, and both capacitors track and hold together.
+     - RTL sequence bench (trim mode), ``trim`` bench through the sensor's trim path
+   * - R6
+     - serious
+     - An lv input pair held at about 1 V for 5 us draws 65 to 100 pA of gate current at 70 C and biases every decision toward the older sample.
+     - Strobe of about 100 ns and an output latch. The droop budget includes the input pair's gate current.
+     - ``hold`` with the strobed comparator attached
+   * - R7
+     - serious
+     - The whole-circuit search costs 47 minutes with trapezoidal integration and 197 with gear.
+     - Rate measured on the rectifier before any RF bench, instance count kept as a budget, rectifier runs of each bench started in parallel.
+     - Simulation rate and integration comparison in ``doc/notes/integration.md``, CI time in the README
+   * - R8
+     - serious
+     - A bias start-up bench from all nodes at zero cannot fail.
+     - The bench also starts from the powered-down state and reports the slower start.
+     - ``bias_startup``
+   * - R9
+     - serious
+     - A full, unloaded store at -5 dBm puts about 2.4 V across diode oxides.
+     - Shunt clamp on vstore. A stress bench at -5 dBm at fast_hot, store held and released.
+     - ``stress`` (project check in ``make test``)
+   * - R10
+     - minor
+     - Coarse fine steps and trim-step drift push the corner residual to 2 mV.
+     - Fine steps of about 0.5 mV out to 4.9 mV, coarse steps to at least 20 mV, untrimmed sigma at most 1.35 mV.
+     - ``trim`` rows at typical and every corner
+   * - R11
+     - minor
+     - Five microseconds of settling is under two time constants for 12 stages at 1 uA, and the first sample was taken while the bias started.
+     - Warm-up period before the first sample, logic clocked about 400 ns after the edge.
+     - RTL sequence bench, ``search_step``, ``search_whole``
+   * - R12
+     - minor
+     - A phase bit that toggles every period overwrites the starting sample before the reverse probe.
+     - Each new sample goes into the capacitor that does not hold its reference.
+     - RTL sequence bench (reverse probe cases), ``search_step`` order from the lower configuration
+   * - R13
+     - minor
+     - A single-decision binary search leaves 0.5% of trims beyond 1 mV under comparator noise.
+     - Majority of several strobes per bit.
+     - Trim procedure tests with a seeded noisy stub comparator
+   * - R14
+     - minor
+     - The match inductor's loss reaches 27 to 30% at an input Q of 10, and corners detune the fixed match.
+     - Input Q at most 8 at -13 dBm, detuning carried in the sensitivity estimate.
+     - ``sensitivity`` at every corner
+   * - R15
+     - minor
+     - A step bench on a pair far from 15%, stopped at its first decision, never shows the 15% edge or the reverse probe.
+     - Each ``search_step`` run takes the neighbouring pair closest above 15% and runs it from both ends, through the reverse probe where the climb reaches it.
+     - ``search_step``
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Case
+     - Fix
+     - Covered by
+   * - S1
+     - At -15 dBm the best configuration can deliver under the sensor's 2 uA floor. A search that ended at 2 stages at -5 dBm then compares two samples at the floor, and the comparator's offset can keep it at 2 stages for good.
+     - See the entry in ``signoff/pending``.
+     - ``rect_config`` table at -15 dBm
+   * - S2
+     - A 40 mV sensor drop makes the rectifier work into 1.04 V during a search, which moves a 15% pair by several percent against a 3.6 mV decision budget.
+     - The sensor holds a smaller drop.
+     - ``sensor_dc`` (drop held), ``rect_config`` at 1.00 and 1.04 V
+   * - S3
+     - The logic clock came from bias-starved delays, but only the logic clock can turn the bias on, so no search could start.
+     - The logic-clock delay runs from vdd alone. Only the strobe is starved.
+     - ``timing`` with the bias off and on, ``search_whole`` from a powered-down bias
+   * - S4
+     - A step bench on a pair 50% apart passes with a stuck decision or an 8 mV error.
+     - ``search_step`` takes the pair closest above 15% from rectifier runs at that corner and power and runs it from both ends. Every decision on a pair 15% or more apart must match the ideal search.
+     - ``search_step``, Tcl tests of the pair choice and the judge
+   * - S5
+     - In trim mode nothing pulls rgnd below vss, so the loop sits at its rail and sense leaves its range. The trim bench held only the core.
+     - In trim mode the loop output is disconnected and a bias-fed diode device holds sense near 0.25 V. The trim bench holds the sensor in trim mode.
+     - ``trim``

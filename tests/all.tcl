@@ -1,0 +1,49 @@
+# project test runner
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+set passed 0
+set failed 0
+set suites {tests/logic/logic.test tests/bench/search.test}
+foreach extra [glob -nocomplain tests/design/*.test] {
+    lappend suites $extra
+}
+
+# run each tcltest suite in its own interpreter
+foreach suite $suites {
+    puts "tests: $suite"
+    flush stdout
+    set status [catch {exec tclsh $suite 2>@1} output]
+    puts $output
+    if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
+        puts "tests: $suite printed no totals"
+        incr failed
+        continue
+    }
+    incr passed $pass
+    incr failed [expr {$fail + $skip}]
+}
+
+# trim procedure tests
+puts "tests: python3 -m pytest tests"
+flush stdout
+set status [catch {exec python3 -m pytest -q -p no:cacheprovider tests 2>@1} output]
+puts $output
+set pytest_pass 0
+set pytest_fail 0
+regexp {(\d+) passed} $output -> pytest_pass
+regexp {(\d+) failed} $output -> pytest_fail
+regexp {(\d+) error} $output -> pytest_error
+if {[info exists pytest_error]} {
+    incr pytest_fail $pytest_error
+}
+if {$pytest_pass + $pytest_fail == 0} {
+    puts "tests: pytest ran no test"
+    incr pytest_fail
+}
+incr passed $pytest_pass
+incr failed $pytest_fail
+
+puts "tests: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
