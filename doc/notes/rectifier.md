@@ -1,0 +1,150 @@
+# Rectifier, switches and clamp
+
+The rectifier is twelve identical Dickson units on one rf bus. Seven rect_mux cells at the breaks 2/3, 3/4, 4/5, 6/7, 8/9, 9/10 and 10/11 either cascade two units or break the chain, tying the upper unit's output to vstore and the lower unit's input to rgnd. The five configurations give 12, 6, 4, 3 or 2 series stages in 1, 2, 3, 4 or 6 parallel chains. The clamp sits on vstore at the top level, outside spice/rectifier.spice.
+
+## Cells
+
+### rect_unit
+
+| device | size | reason |
+|---|---|---|
+| M1 clamp diode, M2 peak diode | sg13_lv_nmos w=3u l=0.5u ng=2 | 0.5 um sits at the bottom of the threshold-against-length curve (0.31 V at 1 uA for w=1u, against 0.42 V at 0.13 um), and the gate load stays near 10 fF |
+| C1 coupling | cap_cmim 10 um x 10 um, about 150 fF | about nine times the diode and wire capacitance at x, so x swings at 0.9 of rf |
+| C2 storage | cap_cmim 18 um x 18 um, about 0.49 pF | about 20 mV of ripple at 10 uA per chain, fast enough to settle a reconfiguration |
+| C3 | cparasitic 3 fF | wire load on x |
+
+The diode bodies are on vss. Units high in a 12-stage chain therefore lose some threshold to body effect.
+
+The array is almost purely resistive at rf, because the coupling capacitors only see the small diode capacitance at x. In cfg 2 at typical, driven by an ideal sine, the parallel input model of the whole array is:
+
+| rf amplitude | power into the array | R_in | C_in | Q = omega C_in R_in |
+|---|---|---|---|---|
+| 0.60 V | 24 uW | 7.5 kohm | 0.131 pF | 5.7 |
+| 0.65 V | 48 uW | 4.4 kohm | 0.134 pF | 3.4 |
+| 0.70 V | 86 uW | 2.8 kohm | 0.138 pF | 2.3 |
+
+At -13 dBm (50 uW) the input Q is about 3.4, inside the budget of 8.
+
+### rect_mux
+
+| device | size | reason |
+|---|---|---|
+| M1 cascade NMOS | sg13_lv_nmos w=5u l=0.13u | short channel for the highest threshold and least leakage, carries the low part of the chain |
+| M2 cascade PMOS | sg13_lv_pmos w=120u l=0.2u ng=12 | carries mid rail at slow_cold, where the NMOS is nearly off; its off state sees its gate at vdd above vstore, so width costs no leakage |
+| M3 break PMOS to vstore | sg13_lv_pmos w=10u l=0.13u | 285 ohm at slow_cold with about 1 V of drive |
+| M4 break NMOS to rgnd | sg13_lv_nmos w=2.2u l=0.13u | 338 ohm at slow_cold, width bounded by its off leakage with rgnd 40 mV below its gate |
+| M5, M6 inverter | w=1u and 0.5u, l=0.13u | drive about 40 fF of switch gates |
+
+The cascade PMOS has its well on a, the node it passes, so it has no body effect. The inverter's NMOS source is on rgnd, so the cascade NMOS sits at V_GS = 0 when off instead of +40 mV during a search, which by the subthreshold slope is worth about a factor of three in its leakage at fast_hot.
+
+### clamp
+
+| device | size | reason |
+|---|---|---|
+| M1 detector | sg13_hv_pmos w=0.3u l=4u, diode-connected from vstore to g | sets the trip voltage together with M3 |
+| M2 sink | sg13_hv_nmos w=0.15u l=150u, gate on vstore | about 15 nA at 1 V at fast_hot, the standby current |
+| M4 pull-up | sg13_hv_pmos w=0.3u l=4u, gate on g | mirrors M1, so the pull-up tracks the detector current |
+| M3 pull-down | sg13_hv_nmos w=0.3u l=1u, gate on g | its threshold adds to M1's to set the trip |
+| M5 shunt | sg13_hv_pmos w=40u l=0.45u ng=4 | 300 uA within about 20 mV of the trip |
+
+The trip is at about V_SG(M1) + V_GS(M3). Every device is hv, so the clamp has no lv oxide to protect and its off current is a few pA per um.
+
+## Switch and clamp figures
+
+benches/rect_mux.sp holds the on-resistances at 10 mV across each switch and sweeps the cascade node from 5% to 95% of vstore in 5% steps, with rgnd at -40 mV. The leakage is the largest current through any off path, the cascade gate in break with 1.04 V across it included.
+
+| corner | R_on to vstore | R_on to rgnd | R_on cascade, worst node | off leakage | budget |
+|---|---|---|---|---|---|
+| slow_cold | 285 ohm | 338 ohm | 884 ohm | 0.16 nA | 400, 400, 1000 ohm |
+| typical | 244 ohm | 284 ohm | 264 ohm | 0.79 nA | |
+| fast_hot | 199 ohm | 284 ohm | 160 ohm | 9.1 nA | 10 nA |
+
+benches/clamp.sp sweeps vstore from 0.8 to 1.8 V.
+
+| corner | vstore at 300 uA | current at 1.0 V | budget |
+|---|---|---|---|
+| slow_cold | 1.559 V | 3.7 nA | 1.4 V |
+| typical | 1.371 V | 6.5 nA | |
+| fast_hot | 1.115 V | 14.9 nA | 20 nA at fast_hot |
+
+Two earlier clamp forms failed at fast_hot and were dropped. A stack of two diode-connected lv PMOS into a long lv NMOS sink, driving an lv inverter and shunt, drew 150 to 850 nA at 1.0 V, because the lv PMOS stack conducts about 150 nA at 0.5 V per device and the inverter crowbars with its input at 0.1 to 0.2 V. An hv PMOS detector with a long lv NMOS sink drew 150 to 400 nA, because the sink was far stronger than the detector and held g low while the detector itself conducted. Moving the sink to a 150 um hv NMOS set the standby current.
+
+The clamp misses 1.4 V at slow_cold. Its trip is the sum of two thresholds, and each threshold moves by 0.16 to 0.2 V between slow_cold and fast_hot, so the trip moves by about 0.44 V against a window of 0.4 V between the standby limit at fast_hot and the clamp limit. The design puts the fast_hot standby current at 75% of its budget, and the slow_cold voltage is what is left.
+
+## Match
+
+The match is a series inductor from rfsrc with its loss resistor (omega L / 30) and a shunt capacitor at rf, both off-chip (benches/inc/match.inc).
+
+| element | value |
+|---|---|
+| series inductor | 60 nH |
+| its loss resistor | 11.5 ohm |
+| shunt capacitor at rf | 0.36 pF |
+
+It was designed for cfg 2 at -10 dBm at typical. The array, driven by an ideal sine, was measured at 0.60, 0.65 and 0.70 V (table above). The inductor of a match to about 3 kohm loses about 22% of the power, so at -10 dBm the array receives about 78 uW, which it takes at about 0.69 V, where R_in is about 3.2 kohm and C_in 0.137 pF. The L-match was solved for that load with the inductor loss in series with the source, and the values were rounded. In rect_config at cfg 2, -10 dBm, typical, the network draws 99.7 uW of the 100 uW available, and the rf peak is 0.688 V.
+
+## Computed start
+
+benches/inc/rect_start.inc sets every storage node on a linear ramp from 0 to {vstore} along each chain of the configuration named by `start_cfg`, every pump node x midway between its unit's input and output, and vstore itself. Instance paths assume the rectifier is `xrect`.
+
+rect_config prints `drift_pct`, the change of the output current between the average over 1.5 to 2 us and the average over 2 to 3 us. From this start every configuration at -13 dBm and above settles within 0.01% by 1.5 us, except cfg 0, which drifts 1.3% at -13 dBm and 3.9% at -15 dBm. At -18 dBm every configuration still drifts by 10 to 29%, so those currents are lower bounds.
+
+## Output current per configuration
+
+rect_config at typical, output current into the host store in uA, averaged from 2 to 3 us after the computed start. The table was made by running the deck that `signoff sim` writes for rect_config at typical directly in ngspice, once per entry, with `.param cfg=N prf_dbm=P vstore=V` appended. Each run took 62 to 114 s of wall time, two at a time.
+
+| cfg | stages | -18 dBm | -15 dBm | -13 dBm | -10 dBm | -5 dBm | -10 dBm into 1.04 V |
+|---|---|---|---|---|---|---|---|
+| 0 | 12 | 0.25 (a) | 1.52 (b) | 2.94 | 6.10 | 15.41 | 6.05 |
+| 1 | 6 | 0.34 (a) | 2.53 | 5.22 | 11.40 | 29.83 | 11.27 |
+| 2 | 4 | 0.21 (a) | **2.88** | 6.70 | 15.77 | 43.12 | 15.53 |
+| 3 | 3 | 0.07 (a) | 2.70 | **7.46** | 19.24 | 55.30 | 18.87 |
+| 4 | 2 | 0.001 (a) | 1.40 | 7.08 | **23.67** | **76.54** | **22.94** |
+
+(a) Not settled in 3 us. The current was still rising by 10 to 29% between the last two windows, so these are lower bounds.
+
+(b) Still rising by 3.9%. A 10.5 us run that switched from cfg 1 to cfg 0 at 0.5 us settled at 1.555 uA.
+
+The best configuration is cfg 2 at -15 dBm, cfg 3 at -13 dBm and cfg 4 at -10 and -5 dBm. At -15 dBm the best delivers 2.88 uA, and its neighbours are 12% (cfg 1) and 6% (cfg 3) below it, so no neighbour pair there differs by 15%. From -10 dBm up the optimum is the end of the list, because the match gives enough rf swing for two stages and each extra stage costs two diode drops.
+
+Moving the store from 1.00 to 1.04 V at -10 dBm lowers the current by 0.8% (cfg 0) to 3.1% (cfg 4), and the order of the configurations does not change.
+
+The peak efficiency into 1.0 V in this table is 24.2% (cfg 4 at -5 dBm) and 23.7% (cfg 4 at -10 dBm), available power counted.
+
+## Reconfiguration settling
+
+A private run of rect_config's circuit at -15 dBm, typical, started in cfg 1 and dropped sel3 at 0.5 us (2 ns edge), moving to cfg 0, the slowest configuration. The output current, averaged over 0.5 us windows, came within 1% of its final 1.555 uA about 2.8 us after the switch and within 0.1% after 4.5 us. That run took 272 s of wall time for 10.5 us.
+
+## Sensitivity
+
+benches/sensitivity.sp runs cfg 2 and cfg 3, the two best at -13 dBm at typical, with the clamp on vstore, and prints the larger current as `iout_ua`.
+
+| corner | cfg 2 | cfg 3 | sensitivity.iout_ua | wall time |
+|---|---|---|---|---|
+| typical | 6.69 uA | 7.45 uA | 7.45 uA | 175 s |
+| slow_cold | 4.97 uA | 5.27 uA | 5.27 uA | 164 s |
+| fast_hot | 8.62 uA | 9.90 uA | 9.90 uA | 169 s |
+
+The specification's 1 uA is met at every corner with a margin of more than five.
+
+## Oxide stress
+
+benches/stress.sp runs cfg 0 and cfg 4 at -5 dBm, first with the store held at 1.0 V and then released to the clamp and 1 nF. It judges the second microsecond of a 2 us run, and prints the largest gate-to-source or gate-to-drain voltage of any lv device (`max_gate_channel_v`), the largest gate-to-body voltage (`max_gate_body_v`) and the larger of the two (`max_oxide_v`). A released store starts at 1.1 V, the fast_hot clamp level, because from 1.0 V cfg 0 would need more than 10 us to get there. The clamp is all hv and has no lv oxide.
+
+At fast_hot (wall time 305 s):
+
+| case | gate to channel | gate to body | vstore |
+|---|---|---|---|
+| cfg 0, held | 1.339 V | 1.642 V | 1.000 V |
+| cfg 0, released | 1.339 V | 1.775 V | 1.123 V |
+| cfg 4, held | 1.339 V | 1.649 V | 1.002 V |
+| cfg 4, released | 1.339 V | 1.822 V | 1.165 V |
+
+`max_oxide_v` is 1.82 V and misses the 1.5 V limit. The gate-to-body figure comes from the pump node x of the unit at the top of each chain, whose peak diode lifts x to vstore plus its forward drop, about 0.65 V at -5 dBm with its source 1 V above the substrate. At that moment the diode conducts and its channel is inverted, so the oxide holds roughly V_GS (about 0.65 V) and the rest drops across the depletion layer. The gate-to-channel figure, 1.34 V, is set by the switch gates at vdd against a node at rgnd. With the body on vss, no diode size brings the top node under 1.5 V, because vstore alone is 1.0 to 1.16 V and the forward drop with body effect is more than 0.45 V.
+
+## Known issues
+
+- The clamp misses 1.4 V at 300 uA at slow_cold (1.56 V), as described above.
+- `max_oxide_v` counts gate to body for a conducting diode and misses 1.5 V. Gate to source and drain stay at 1.34 V.
+- Once the clamp has tripped, its shunt gate recovers through M4 with about 15 nA, so the shunt stays on for several us after vstore falls below the trip. Started at 1.2 V with the store released, the clamp pulled vstore to about 0.86 V within 1 us. A held store does not see this.
+- In these decks `max()` with one argument fails under signoff's header with the error "no function as max with that arity", while `max(a, b)` works. Use `vecmax()` for the largest element of a vector.
