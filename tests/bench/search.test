@@ -90,4 +90,6 @@ test ideal-3 {a missing current fails} -constraints logic -body {
     search::ideal_sequence 2 {0 1.0 1 3.0} 4
 } -returnCodes error -match glob -result {*missing*}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -13,7 +13,9 @@ proc run_bench {name sources} {
     set vvp [file join $work $name]
     exec iverilog -g2012 -o $vvp -s $name {*}[lmap s $sources {file join $root $s}]
     puts "logic: running $name"
-    return [exec vvp -n $vvp]
+    set output [exec vvp -n $vvp]
+    puts $output
+    return $output
 }
 
 proc figure {text name} {
@@ -31,4 +33,6 @@ test sequence-1 {sweep, climb, reverse probe and trim mode sequences} -body {
     figure [run_bench tb_search_logic {rtl/search_logic.sv tests/logic/tb_search_logic.sv}] failures
 } -result 0
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -98,6 +98,8 @@ module tb_search_logic;
         expect_search("from 2: probe 1 worse, reverse 3 better, 4 worse", 3, 7);
         load(1, 5, 4, 4.5, 1);
         expect_search("from 3: probe 2 worse, reverse 4 worse", 3, 7);
+        load(1, 3, 2, 5, 4);
+        expect_search("from 3: reverse 4 above probe 2 but below the start", 3, 7);
 
         // trim mode
         trim_test = 1'b1;
