@@ -1,0 +1,152 @@
+"""Trim procedure tests"""
+
+import csv
+import random
+from pathlib import Path
+
+import pytest
+
+from trim import CODES, TrimError, majority, trim
+
+CASES = Path(__file__).parent / "cases"
+
+
+def level_mv(code):
+    """Trim DAC level of the plan: 0.5 mV steps out to 4.75 mV, then 2.6 mV steps."""
+    k = code - (CODES - 1) / 2
+    if abs(k) <= 9.5:
+        return 0.5 * k
+    return (1 if k > 0 else -1) * (4.75 + 2.6 * (abs(k) - 9.5))
+
+
+class StubComparator:
+    def __init__(self, offset_mv, flipped=False, noise_mv=0.0, seed=1):
+        self.offset_mv = offset_mv
+        self.flipped = flipped
+        self.noise_mv = noise_mv
+        self.random = random.Random(seed)
+        self.runs = 0
+
+    def decisions(self, code, count):
+        self.runs += 1
+        out = []
+        for _ in range(count):
+            total = level_mv(code) + self.offset_mv + self.random.gauss(0.0, self.noise_mv)
+            out.append(int(total > 0) ^ int(self.flipped))
+        return out
+
+
+class ScriptedComparator:
+    """Returns the given result for every code after a working first call."""
+
+    def __init__(self, result, after=1):
+        self.result = result
+        self.after = after
+        self.calls = 0
+
+    def decisions(self, code, count):
+        self.calls += 1
+        if self.calls <= self.after:
+            return [0] * count
+        if isinstance(self.result, Exception):
+            raise self.result
+        return self.result(count) if callable(self.result) else self.result
+
+
+def quiet(_):
+    pass
+
+
+def read_cases():
+    with open(CASES / "trim_offsets.csv") as handle:
+        return [(float(row["offset_mv"]), row["flipped"] == "1", int(row["code"])) for row in csv.DictReader(handle)]
+
+
+def test_levels_match_plan():
+    print("checking the stub's level table")
+    assert level_mv(16) == pytest.approx(0.25)
+    assert level_mv(15) == pytest.approx(-0.25)
+    assert level_mv(25) == pytest.approx(4.75)
+    assert level_mv(31) == pytest.approx(20.35)
+    assert level_mv(0) == pytest.approx(-20.35)
+    assert all(level_mv(code + 1) > level_mv(code) for code in range(CODES - 1))
+
+
+@pytest.mark.parametrize("offset_mv,flipped,code", read_cases())
+def test_known_offsets(offset_mv, flipped, code):
+    print(f"trimming a stub with {offset_mv} mV, flipped={flipped}")
+    result = trim(StubComparator(offset_mv, flipped), strobes=3, report=quiet)
+    assert result.code == code
+    assert result.flipped == flipped
+    residual = level_mv(result.code) + offset_mv
+    assert residual <= 0
+    if abs(offset_mv) < 4.5:
+        assert residual > -0.5
+
+
+def test_both_signs_move_the_code_apart():
+    print("trimming +2 mV and -2 mV stubs")
+    plus = trim(StubComparator(2.0), strobes=3, report=quiet).code
+    minus = trim(StubComparator(-2.0), strobes=3, report=quiet).code
+    assert plus == 11
+    assert minus == 19
+
+
+def test_seeded_noise_stays_within_one_millivolt():
+    print("trimming 200 noisy stubs, seed 7")
+    draw = random.Random(7)
+    worst = 0.0
+    for index in range(200):
+        offset = draw.uniform(-4.5, 4.5)
+        stub = StubComparator(offset, flipped=bool(index % 2), noise_mv=0.2, seed=index)
+        result = trim(stub, strobes=5, report=quiet)
+        worst = max(worst, abs(level_mv(result.code) + offset))
+    print(f"worst residual {worst:.3f} mV")
+    assert worst < 1.0
+
+
+def test_run_count():
+    print("counting comparator runs")
+    stub = StubComparator(1.0)
+    trim(stub, strobes=3, report=quiet)
+    assert stub.runs == 7
+
+
+def test_offset_outside_range_fails():
+    print("trimming a stub beyond the range")
+    with pytest.raises(TrimError, match="outside the trim range"):
+        trim(StubComparator(25.0), strobes=3, report=quiet)
+    with pytest.raises(TrimError, match="outside the trim range"):
+        trim(StubComparator(-25.0, flipped=True), strobes=3, report=quiet)
+
+
+@pytest.mark.parametrize("result", [
+    None,
+    lambda count: [0] * (count - 1),
+    lambda count: [2] * count,
+    lambda count: [0.5] * count,
+    lambda count: ["1"] * count,
+    lambda count: [True] * count,
+    lambda count: [None] * count,
+])
+def test_missing_or_garbled_decision_fails(result):
+    print(f"feeding a bad result: {result}")
+    with pytest.raises(TrimError):
+        trim(ScriptedComparator(result), strobes=3, report=quiet)
+
+
+def test_crashed_run_fails():
+    print("feeding a crashed run")
+    with pytest.raises(TrimError, match="failed"):
+        trim(ScriptedComparator(RuntimeError("ngspice stopped")), strobes=3, report=quiet)
+
+
+def test_majority():
+    print("checking the majority vote")
+    assert majority([1, 0, 1]) == 1
+    assert majority([0, 0, 1]) == 0
+    assert majority([0, 1, 0, 1, 1]) == 1
+    with pytest.raises(TrimError):
+        majority([1, 0])
+    with pytest.raises(TrimError):
+        majority([])

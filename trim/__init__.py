@@ -1,0 +1,5 @@
+"""Comparator offset trim."""
+
+from .procedure import CODES, TrimError, TrimResult, majority, trim
+
+__all__ = ["CODES", "TrimError", "TrimResult", "majority", "trim"]
