@@ -11,7 +11,7 @@ RTL        := rtl/search_logic.sv
 PRESET     := benches/rtl/search_logic_preset.sv
 LOGIC      := build/rtl/search_logic build/rtl/search_logic_preset build/rtl/search_ideal
 
-.PHONY: all netlists logic test clean
+.PHONY: all netlists logic test search clean
 
 all: netlists logic
 
@@ -37,6 +37,10 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl '$(XSCHEM_TCL)' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# whole search at typical, with progress
+search: all
+	tclsh benches/search/demo.tcl
 
 # project tests
 test: all

@@ -147,7 +147,9 @@ proc search::spiceinit {dir} {
 
 # Start ngspice runs in their own folders, one thread each, and wait for all.
 # Returns a dict name -> log text; any failed run is an error.
-proc search::run_all {jobs} {
+# Runs named in nice start at a lower priority, so that a longer run started beside
+# them keeps its core.
+proc search::run_all {jobs {nice {}}} {
     variable done
     variable status
     array unset done
@@ -155,7 +157,8 @@ proc search::run_all {jobs} {
     set channels [dict create]
     dict for {name dir} $jobs {
         spiceinit $dir
-        set channel [open "|sh -c {cd [list $dir] && exec ngspice -b run.sp > run.log 2>&1}" r]
+        set prefix [expr {$name in $nice ? "nice -n 10 " : ""}]
+        set channel [open "|sh -c {cd [list $dir] && exec ${prefix}ngspice -b run.sp > run.log 2>&1}" r]
         fconfigure $channel -blocking 0
         fileevent $channel readable [list search::finished $name $channel]
         dict set channels $name $channel
@@ -244,7 +247,7 @@ proc search::config_currents {prf_dbm} {
         write_file [file join $dir run.sp] [config_deck $cfg $prf_dbm]
         dict set jobs config$cfg $dir
     }
-    set logs [run_all $jobs]
+    set logs [run_all $jobs [dict keys $jobs]]
     set currents [dict create]
     foreach cfg $configurations {
         set figures [parse_figures [dict get $logs config$cfg]]

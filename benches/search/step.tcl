@@ -33,7 +33,7 @@ foreach {name start ideal} [list from_upper $upper $ideal_down from_lower $lower
     search::write_file [file join $dir run.sp] [search::whole_deck $start $prf_dbm [llength $ideal] $trim_code]
     dict set jobs $name $dir
 }
-set logs [search::run_all $jobs]
+set logs [search::run_all $jobs [dict keys $jobs]]
 
 set correct 1
 set judged 0

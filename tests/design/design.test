@@ -1,0 +1,94 @@
+# block budgets that no specification row holds
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+cd $root
+
+# Run one bench at one corner through signoff sim; return its figures as a dict.
+proc bench {name corner} {
+    puts "design: signoff sim $name at $corner"
+    flush stdout
+    return [parse $name $corner [exec signoff sim signoff/didymorect.toml $name --corner $corner 2>@1]]
+}
+
+# Read the figures line that signoff sim prints for a bench at a corner.
+proc parse {name corner output} {
+    if {![regexp -line "^$name $corner: (.*)$" $output -> list]} {
+        error "no figures from $name at $corner:\n$output"
+    }
+    set figures [dict create]
+    foreach item [split $list ","] {
+        if {![regexp {^\s*(\S+)=(\S+)\s*$} $item -> key value] || ![string is double -strict $value]} {
+            error "garbled figure '$item' from $name"
+        }
+        dict set figures $key $value
+    }
+    return $figures
+}
+
+proc figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "figure $name missing"
+    }
+    return [dict get $figures $name]
+}
+
+# A budget missed and listed in signoff/pending is printed and passes; any other miss fails.
+proc budget {key value op limit} {
+    if {[expr "$value $op $limit"]} {
+        return pass
+    }
+    set f [open signoff/pending r]
+    set pending [read $f]
+    close $f
+    if {[regexp -line "^$key\\s" $pending]} {
+        puts "design: listed miss $key: $value against $op $limit"
+        return pass
+    }
+    return "miss: $value against $op $limit"
+}
+
+test parse-1 {figures are read from the bench line} -body {
+    parse clamp slow_cold "note\nclamp slow_cold: clamp_v_300ua=1.559, clamp_i_1v_na=3.7\nNot a sign-off."
+} -result {clamp_v_300ua 1.559 clamp_i_1v_na 3.7}
+
+test parse-2 {a garbled figure fails} -body {
+    parse clamp slow_cold "clamp slow_cold: clamp_v_300ua=1.5.5"
+} -returnCodes error -match glob -result {garbled figure*}
+
+test parse-3 {another corner's line is not taken} -body {
+    parse clamp slow_cold "clamp fast_hot: clamp_v_300ua=1.1"
+} -returnCodes error -match glob -result {no figures from clamp at slow_cold*}
+
+test budget-1 {a met budget passes and a missed one is reported} -body {
+    list [budget nokey 1.2 <= 1.5] [budget nokey 1.6 <= 1.5]
+} -result {pass {miss: 1.6 against <= 1.5}}
+
+test stress-1 {lv oxides at -5 dBm at fast_hot, store held and released} -body {
+    budget stress_oxide [figure [bench stress fast_hot] max_oxide_v] <= 1.5
+} -result pass
+
+test clamp-1 {clamp limit while sinking 300 uA at slow_cold} -body {
+    budget clamp_limit [figure [bench clamp slow_cold] clamp_v_300ua] <= 1.4
+} -result pass
+
+test clamp-2 {clamp standby current at 1.0 V at fast_hot} -body {
+    budget clamp_standby [figure [bench clamp fast_hot] clamp_i_1v_na] <= 20
+} -result pass
+
+test mux-1 {switch on-resistances at slow_cold} -body {
+    set figures [bench rect_mux slow_cold]
+    list [budget mux_on [figure $figures rect_mux_r_vstore] <= 400] \
+        [budget mux_on [figure $figures rect_mux_r_rgnd] <= 400] \
+        [budget mux_on [figure $figures rect_mux_r_cascade] <= 1000]
+} -result {pass pass pass}
+
+test mux-2 {switch off leakage at fast_hot} -body {
+    budget mux_leakage [figure [bench rect_mux fast_hot] rect_mux_leak_na] <= 10
+} -result pass
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
