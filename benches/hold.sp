@@ -3,9 +3,6 @@ hold droop with the strobed comparator attached
 .include spice/core.spice
 .param vsense=0.05
 
-* Shunt every node with 10 Tohm, because the operating point of the hold-switch booster does not converge without it.
-* It adds at most 45 fA to a held node.
-.option rshunt=1e13
 .param edge=5n
 
 * supplies and bias

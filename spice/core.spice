@@ -2,7 +2,7 @@
 
 .subckt core vdd vss sense clk phase both strobe trim0 trim1 trim2 trim3 trim4 nbias pbias decision
 Xhold vdd vss sense clk phase both ha hb sample_hold
-Xcomparator vdd vss ha hb strobe pbias decision intp intn comparator
+Xcomparator vdd vss ha hb strobe decision intp intn comparator
 Xdac vdd vss intp intn trim0 trim1 trim2 trim3 trim4 trim_dac
 
 * estimated wire loads

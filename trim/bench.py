@@ -19,10 +19,6 @@ DECK = """trim bench
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/core.spice"
-* Shunt every node with 10 Tohm, because the operating point of the hold-switch booster does not converge without it.
-.option rshunt=1e13
-* Integrate with gear, because the trapezoidal rule stops with a timestep too small at the bias enable node.
-.option method=gear
 .param supply={supply}
 .param edge=5n
 
@@ -129,26 +125,28 @@ class Session:
         return info.contents.real[:info.contents.length]
 
     def transient(self, stop_us):
-        # Retry once with a finer step, because a run that stops with a timestep too small often passes on another grid.
+        # Limit the step to 1 ns, because with 10 ns steps the integration can miss the latch regeneration and
+        # leave both outputs near 0.33 V. Retry once with a finer step, because a run that stops with a timestep
+        # too small often passes on another grid.
         self.runs += 1
         try:
-            self.command(f"tran 10n {stop_us}u")
+            self.command(f"tran 1n {stop_us}u")
         except SimulationError as error:
             if "too small" not in str(error):
                 raise
-            print(f"trim: run {self.runs} stopped with a timestep too small, retried with a 2 ns step", flush=True)
-            self.command(f"tran 2n {stop_us}u")
+            print(f"trim: run {self.runs} stopped with a timestep too small, retried with a 0.5 ns step", flush=True)
+            self.command(f"tran 0.5n {stop_us}u")
         time = self.vector("time")
         if time[-1] < stop_us * 1e-6 * 0.999:
             raise SimulationError(f"the transient stopped at {time[-1]:.3g} s of {stop_us} us")
         return time
 
-    def minimum(self, time, name, start_us, stop_us):
+    def maximum(self, time, name, start_us, stop_us):
         values = self.vector(name)
         window = [value for moment, value in zip(time, values) if start_us * 1e-6 <= moment <= stop_us * 1e-6]
         if not window:
             raise SimulationError(f"{name} has no samples from {start_us} to {stop_us} us")
-        return min(window)
+        return max(window)
 
     def sample(self, time, name, at_us):
         values = self.vector(name)
@@ -208,11 +206,11 @@ class Bench:
         if self.session.sample(time, "strobe", at_us) > 0.2 * self.supply:
             raise TrimError(f"{name} at {at_us} us is read during the strobe")
 
-        # check that this strobe set or reset the output latch, so that the decision is not an old one
+        # check that this strobe regenerated, so that the decision is not an old one
         start = at_us - 0.45
-        latched = min(self.session.minimum(time, f"xcore.xcomparator.{node}", start, at_us) for node in ("set_n", "reset_n"))
-        if latched > 0.5 * self.supply:
-            raise TrimError(f"{name} at {at_us} us: the strobe left the output latch in its old state")
+        regenerated = max(self.session.maximum(time, f"xcore.xcomparator.{node}", start, at_us) for node in ("outp", "outn"))
+        if regenerated < 0.5 * self.supply:
+            raise TrimError(f"{name} at {at_us} us: the strobe did not regenerate, the output latch kept its old state")
         return self.level(self.session.sample(time, "decision", at_us), name)
 
     def decisions(self, code, count):

@@ -39,10 +39,25 @@ Run the tests from the project root with `python3 -m pytest tests`.
 | trim.code | trimmed code |
 | trim.runs | transient runs of the sample |
 
-A sample makes 7 trim runs, 6 runs for the untrimmed offset and 5 for each common mode, 23 in all when no bisection has to widen its span. A run that stops with a timestep too small is repeated once with a 2 ns step. A decision read while the strobe is high, a strobe that leaves the output latch in its old state, a decision between 20% and 80% of the supply, or `sense` outside 0.05 to 0.45 V in trim mode fails the sample.
+A sample makes 7 trim runs, 6 runs for the untrimmed offset and 5 for each common mode, 23 in all when no bisection has to widen its span. Each run limits the step to 1 ns, and a run that stops with a timestep too small is repeated once with a 0.5 ns step. A decision read while the strobe is high, a strobe in which neither latch output passed half the supply, a decision between 20% and 80% of the supply, or `sense` outside 0.05 to 0.45 V in trim mode fails the sample.
 
 ## Status
 
-With a bench-only sensor stand-in (a pbias-fed diode-connected NMOS at 0.25 V, since removed) and an earlier comparator version, one typical sample (seed 1) ran to the end in 78 s with code 15, an untrimmed offset of -2.34 mV and residuals of 0.22 mV (0.05 V) and -1.46 mV (0.45 V). The same comparator without mismatch gave 3.56 mV at code 16 by the bisection, against 0.26 mV measured on the comparator and DAC alone, so the two-step sampling of the bisection adds a common-mode dependent error of a few millivolts that is not yet understood. Six further typical samples with the stand-in failed on decisions left at mid-rail, see the design notes of the sampling core.
+The bench was run outside signoff with the same environment variables, the netlists of all six cells and the kit's mismatch libraries with seeds 1 to 5, and once with the nominal models. The trim runs at 27 C and 1.2 V in every case and the residual at the corner's supply and temperature.
 
-With the sensor cell in the netlist, one sensor version held `sense` at 1.01 V in trim mode. With the later version and the final comparator, two typical samples fail at the first strobe that leaves the output latch in its old state (sample 1 at code 0, sample 2 at code 0), which the bench now checks before it reads a decision. The bench fails at typical until the comparator regenerates within the strobe.
+| sample | corner | code | untrimmed (mV) | residual at 0.05 V (mV) | residual at 0.45 V (mV) | wall time |
+|---|---|---|---|---|---|---|
+| nominal | typical | 16 | 0.124 | 0.233 | 0.043 | 59 s |
+| 1 | typical | 12 | 0.944 | -0.035 | -0.026 | 77 s |
+| 2 | typical | 14 | 0.361 | 0.906 | 0.010 | 77 s |
+| 3 | typical | 7 | 2.408 | 0.132 | -0.309 | 73 s |
+| 4 | typical | 12 | 0.911 | -0.533 | -0.179 | 73 s |
+| 5 | typical | 18 | -0.565 | -0.085 | -0.058 | 56 s |
+| 1 | slow_cold | 11 | 1.292 | 1.009 | 0.307 | 63 s |
+| 2 | slow_cold | 14 | 0.270 | 0.732 | 0.052 | 96 s |
+| 1 | fast_hot | 12 | 1.067 | -0.253 | -0.097 | 51 s |
+| 2 | fast_hot | 14 | 0.813 | 1.168 | 0.131 | 71 s |
+
+Every run finished with 23 transient runs and no retry. Every residual is inside the rows (1 mV at typical, 2 mV at the corners), but samples 2 at typical and fast_hot and 1 at slow_cold sit 0.7 to 1.2 mV above zero at 0.05 V while the trim leaves them at or below zero near 0.27 V. The offset of those samples moves with the common mode, and with 30 samples some typical residuals at 0.05 V are likely to pass 1 mV. The untrimmed offsets of the five typical samples have a standard deviation of 1.1 mV.
+
+The stub in `tests/test_trim.py` keeps the level table of the plan (0.5 mV steps, then 2.6 mV steps to 20.35 mV). It tests the search on a non-uniform DAC, while the cell has uniform steps of about 0.32 mV.
