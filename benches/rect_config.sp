@@ -15,23 +15,17 @@ vss vss 0 0
 * available rf power in W, read by the report
 vavailable available 0 {1e-3*pow(10, prf_dbm/10)}
 
-* select lines from the configuration
+* select groups from the configuration
 vsel0 drive0 0 {cfg == 4 ? vdd : 0}
 vsel1 drive1 0 {cfg == 3 ? vdd : 0}
 vsel2 drive2 0 {(cfg == 2 || cfg == 4) ? vdd : 0}
 vsel3 drive3 0 {(cfg == 1 || cfg == 3 || cfg == 4) ? vdd : 0}
-vsel4 drive4 0 {(cfg == 2 || cfg == 4) ? vdd : 0}
-vsel5 drive5 0 {cfg == 3 ? vdd : 0}
-vsel6 drive6 0 {cfg == 4 ? vdd : 0}
 rsel0 drive0 sel0 1k
 rsel1 drive1 sel1 1k
 rsel2 drive2 sel2 1k
 rsel3 drive3 sel3 1k
-rsel4 drive4 sel4 1k
-rsel5 drive5 sel5 1k
-rsel6 drive6 sel6 1k
 
-xrect rf vstore vss vdd vss sel0 sel1 sel2 sel3 sel4 sel5 sel6 rectifier
+xrect rf vstore vss vdd vss sel0 sel1 sel2 sel3 rectifier
 
 .control
 set num_threads=1

@@ -8,7 +8,10 @@ vrg rgnd 0 -0.04
 vsel sel 0 {selhigh*vdd}
 va a 0 {va_v}
 vb b 0 {vb_v}
-xmux a b vstore rgnd sel vdd vss rect_mux
+
+* complement from one group of the shared driver
+xdrive vdd rgnd vss sel sel sel sel seln spare1 spare2 spare3 rect_drive
+xmux a b vstore rgnd sel seln vss rect_mux
 
 .control
 set num_threads=1
@@ -89,7 +92,10 @@ if x = 0
 end
 let x = $leak*1e9
 echo "rect_mux_r_vstore = $ra"
-echo "rect_mux_r_rgnd = $rb"
+
+* print this name through a variable, because ngspice's echo drops the spaces around "=" after a word ending in gnd
+set figure = rect_mux_r_rgnd
+echo "$figure = $rb"
 echo "rect_mux_r_cascade = $rcasc"
 echo "rect_mux_leak_na = $&x"
 .endc

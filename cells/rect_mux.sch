@@ -10,12 +10,12 @@ C {iopin.sym} -200 -180 0 0 {name=p2 lab=b}
 C {iopin.sym} -200 -140 0 0 {name=p3 lab=vstore}
 C {iopin.sym} -200 -100 0 0 {name=p4 lab=rgnd}
 C {ipin.sym} -200 -60 0 0 {name=p5 lab=sel}
-C {iopin.sym} -200 -20 0 0 {name=p6 lab=vdd}
+C {ipin.sym} -200 -20 0 0 {name=p6 lab=seln}
 C {iopin.sym} -200 20 0 0 {name=p7 lab=vss}
 T {cascade gate} 0 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=a}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=selb}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=seln}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=b}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {short L: low leakage, low rail} -40 60 0 0 0.2 0.2 {}
@@ -29,7 +29,7 @@ T {well on a: no body effect} 200 80 0 0 0.2 0.2 {}
 T {break switches} 480 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=M3 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l9 lab=vstore}
-C {lab_pin.sym} 460 0 0 0 {name=l10 lab=selb}
+C {lab_pin.sym} 460 0 0 0 {name=l10 lab=seln}
 C {lab_pin.sym} 500 30 0 1 {name=l11 lab=a}
 C {lab_pin.sym} 500 0 0 1 {name=l12 lab=vstore}
 T {400 ohm at ss, 1 V drive} 440 60 0 0 0.2 0.2 {}
@@ -39,16 +39,3 @@ C {lab_pin.sym} 700 0 0 0 {name=l14 lab=sel}
 C {lab_pin.sym} 740 30 0 1 {name=l15 lab=rgnd}
 C {lab_pin.sym} 740 0 0 1 {name=l16 lab=vss}
 T {400 ohm at ss, leak bound} 680 60 0 0 0.2 0.2 {}
-T {local inverter} 960 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -60 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -90 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 940 -60 0 0 {name=l18 lab=sel}
-C {lab_pin.sym} 980 -30 0 1 {name=l19 lab=selb}
-C {lab_pin.sym} 980 -60 0 1 {name=l20 lab=vdd}
-T {drives 40 fF of gates} 920 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 80 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 50 0 1 {name=l21 lab=selb}
-C {lab_pin.sym} 940 80 0 0 {name=l22 lab=sel}
-C {lab_pin.sym} 980 110 0 1 {name=l23 lab=rgnd}
-C {lab_pin.sym} 980 80 0 1 {name=l24 lab=vss}
-T {low rail on rgnd: M1 off at 0 V} 920 140 0 0 0.2 0.2 {}

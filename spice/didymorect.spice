@@ -7,8 +7,8 @@
 .subckt didymorect rf vstore vdd vss clk rst_n search busy trim0 trim1 trim2 trim3 trim4 trim_test
 + decision cfg0 cfg1 cfg2
 
-* rectifier and its limiter
-xrect rf vstore rgnd vdd vss sel0 sel1 sel2 sel3 sel4 sel5 sel6 rectifier
+* rectifier and its limiter; breaks that always switch together share one select line
+xrect rf vstore rgnd vdd vss sel0 sel1 sel2 sel3 rectifier
 xclamp vstore vss clamp
 
 * current sensor in the return
@@ -30,29 +30,26 @@ alogic [d_clk d_rst_n d_search d_trim_test d_decision]
 + [d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_phase d_both d_bias_on d_bypass d_busy d_cfg2 d_cfg1 d_cfg0]
 + search_logic
 
-* The bridge inverts each output so that the kit inverter behind it restores the polarity
-* and gives the analog blocks real edges and drive.
-abridge_out [~d_sel0 ~d_sel1 ~d_sel2 ~d_sel3 ~d_sel4 ~d_sel5 ~d_sel6 ~d_phase ~d_both ~d_bias_on
-+ ~d_bypass ~d_busy ~d_cfg0 ~d_cfg1 ~d_cfg2]
-+ [nsel0 nsel1 nsel2 nsel3 nsel4 nsel5 nsel6 nphase nboth nbias_on nbypass nbusy ncfg0 ncfg1 ncfg2]
+* The bridge inverts each output that drives an analog block, so that the kit inverter
+* behind it restores the polarity and gives the block real edges and drive. sel4, sel5
+* and sel6 equal sel2, sel1 and sel0 in every configuration and are left unconnected.
+abridge_out [~d_sel0 ~d_sel1 ~d_sel2 ~d_sel3 ~d_phase ~d_both ~d_bias_on ~d_bypass]
++ [nsel0 nsel1 nsel2 nsel3 nphase nboth nbias_on nbypass]
 + logic_out
-.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=2e-10 t_fall=2e-10
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd} t_rise=2e-10 t_fall=2e-10
 
-* output drivers
+* drivers into the analog blocks
 xdrv_sel0 sel0 nsel0 vdd vss sg13g2_inv_1
 xdrv_sel1 sel1 nsel1 vdd vss sg13g2_inv_1
 xdrv_sel2 sel2 nsel2 vdd vss sg13g2_inv_1
 xdrv_sel3 sel3 nsel3 vdd vss sg13g2_inv_1
-xdrv_sel4 sel4 nsel4 vdd vss sg13g2_inv_1
-xdrv_sel5 sel5 nsel5 vdd vss sg13g2_inv_1
-xdrv_sel6 sel6 nsel6 vdd vss sg13g2_inv_1
 xdrv_phase phase nphase vdd vss sg13g2_inv_1
 xdrv_both both nboth vdd vss sg13g2_inv_1
 xdrv_bias bias_on nbias_on vdd vss sg13g2_inv_1
 xdrv_bypass bypass nbypass vdd vss sg13g2_inv_1
-xdrv_busy busy nbusy vdd vss sg13g2_inv_1
-xdrv_cfg0 cfg0 ncfg0 vdd vss sg13g2_inv_1
-xdrv_cfg1 cfg1 ncfg1 vdd vss sg13g2_inv_1
-xdrv_cfg2 cfg2 ncfg2 vdd vss sg13g2_inv_1
+
+* status pins, driven as the logic's own output cells would drive them
+abridge_pins [d_busy d_cfg0 d_cfg1 d_cfg2] [busy cfg0 cfg1 cfg2] pin_out
+.model pin_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=1e-9 t_fall=1e-9
 
 .ends didymorect

@@ -21,9 +21,9 @@ Gear at the default reltol damps the 915 MHz waveform and loses a third of the o
 
 ## Whole rectifier
 
-The rectifier with its seven switches has 66 MOS instances (24 diodes, 42 switch and inverter devices). rect_config at cfg 2 and -10 dBm, typical, simulates 3 us in 72 to 99 s of wall time on one thread, which is 24 to 33 s per simulated us and 0.36 to 0.50 s per MOS-us. The switch devices cost about as much as the diodes, because every node of the chain carries rf ripple.
+The rectifier has 60 MOS instances (24 diodes, 28 switches and the 8 devices of the shared select driver). rect_config simulates 3 us in 58 to 94 s of wall time on one thread at typical, two runs at a time, which is 19 to 31 s per simulated us and 0.32 to 0.52 s per MOS-us. The switch devices cost about as much as the diodes, because every node of the chain carries rf ripple. The first cut, with an inverter in each of the seven muxes, had 66 instances and took 72 to 99 s for cfg 2 at -10 dBm, where the current cells take 80 s.
 
-The same rect_config run was repeated once with `.options method=gear reltol=1e-4` added, at the same 50 ps step.
+The first cut's rect_config run at cfg 2 and -10 dBm was repeated once with `.options method=gear reltol=1e-4` added, at the same 50 ps step. The switch change does not touch the integration, and the current cells give 15.767 uA in the trapezoidal run.
 
 | integration | wall time for 3 us | output current |
 |---|---|---|
