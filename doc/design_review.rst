@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read, before any design work, by reviewers who had only the specification and the plan. Each finding below names a case that broke the plan, the fix that the design carries, and the test or run that covers it. A second reading of the plan added the cases S1 to S5. A finding whose part is not built yet names the part and is listed in ``signoff/pending``.
+The plan was reviewed against the specification alone before any design work. Each finding below names a case that broke the plan, the fix that the design carries, and the test or run that covers it. A second reading of the plan added the cases S1 to S5. A finding whose part is not built yet names the part and is listed in ``signoff/pending``.
 
 First reading
 -------------
@@ -104,12 +104,12 @@ Second reading
      - Covered by
    * - S1
      - At -15 dBm the best configuration can deliver under the sensor's 2 uA floor. A search that ended at 2 stages at -5 dBm then compares two samples at the floor, and the comparator's offset can keep it at 2 stages for good.
-     - See the entry in ``signoff/pending``.
-     - ``rect_config`` table at -15 dBm
+     - The sensor's log law holds down to 0.5 uA at every corner (``sensor_dc``), and at typical the best configuration at -15 dBm delivers 2.88 uA (``rect_config``). A configuration that delivers nothing still leaves the decision to the offset, so the no-current flag is open and listed as ``sensor_floor``.
+     - ``rect_config`` at -15 dBm, ``sensor_dc`` below 2 uA
    * - S2
      - A 40 mV sensor drop makes the rectifier work into 1.04 V during a search, which moves a 15% pair by several percent against a 3.6 mV decision budget.
-     - The sensor holds a smaller drop.
-     - ``sensor_dc`` (drop held), ``rect_config`` at 1.00 and 1.04 V
+     - The sensor holds about 16 mV, so the rectifier is ranked at about 1.016 V. At -10 dBm the currents at 1.04 V lie 0.8 to 3.1% below those at 1.00 V and keep their order, so the shift at 16 mV is about 1%.
+     - ``sensor_dc`` (drop held at every corner), ``rect_config`` at 1.00 and 1.04 V
    * - S3
      - The logic clock came from bias-starved delays, but only the logic clock can turn the bias on, so no search could start.
      - The logic-clock delay runs from vdd alone. Only the strobe is starved.

@@ -1,0 +1,32 @@
+# Search benches
+
+The search benches run the whole macro on transistors, with the search logic compiled from `rtl/search_logic.sv` and run by Icarus through d_cosim, and compare what it does with an ideal search fed with the same rectifier currents. Both are command benches written in Tcl (`benches/search/`), because each one first runs the rectifier alone in every configuration to know which configuration really delivers more.
+
+## Rectifier currents
+
+`rect_config.sp` runs the rectifier alone into the host store at 1.0 V with the bypass closed (rgnd on vss), from the computed start of `rect_start.inc`, and averages the output current over the last microsecond of 3 us. The five configurations run as parallel jobs, one ngspice thread each, in folders of their own. These currents are the truth that every decision is judged against, so a ranking error of the sensor, the hold or the comparator shows as a wrong decision.
+
+## Ideal search
+
+`benches/rtl/search_ideal.sv` runs the unchanged RTL with an ideal plant. Each rising clock edge holds the measured current of the configuration applied in the low half into the capacitor that the logic selects, and the decision 50 ns later is the ideal comparison. The logic clock follows the clock by 400 ns, as the timing cell's does. The bench prints the configuration in each period, read where the transistor bench reads it.
+
+## search_whole
+
+A whole search from reset at -10 dBm at typical. Reset, a search request at 1 us, and clock edges from 2 us on, every 10 us. The configuration pins are read 2 us after each rising clock edge, seven periods in all (warm-up, five samples and the end of the sweep). The chosen configuration is the one on the pins in the last period, and `delivered_pct` is its current over the best configuration's current, both from the rectifier runs.
+
+## search_step
+
+One search step at the power that the row sets, from a settled configuration. The bench takes the neighbouring pair whose currents differ by the smallest ratio at or above 1.15 and runs the whole circuit twice in parallel:
+
+| run | start | first decision |
+|---|---|---|
+| from_upper | the configuration with fewer stages of the pair | its first probe is the other one of the pair |
+| from_lower | the configuration with more stages | its first probe goes one step further up in stage count (unless it is configuration 0); when that probe is worse, the reverse probe reaches the pair's other configuration and is compared with the starting sample after 20 us on its hold capacitor |
+
+Each run starts where a search stands after its warm-up: the rectifier settled in the starting configuration (`rect_start.inc`), the logic placed by `benches/rtl/search_logic_preset.sv` in the state it has at the end of the warm-up (bias on, bypass open, the starting sample going into capacitor a), and the first clock edge at 6 us. The bias, sensor and hold settle from the operating point in the first 6 us. The warm-up from reset and the bias start from power-down are covered by search_whole and bias_startup.
+
+A run is correct when its configuration in every period matches the ideal search through the last decision simulated, and at least one decision on a pair 15% or more apart was judged. `correct` is 1 when both runs are correct. `pair_ratio` and `pair_orders` (2 when the pair was compared in both orders) are printed with it.
+
+## Simulation settings and cost
+
+Trapezoidal integration with a 50 ps step limit, as for every RF bench (see `integration.md`). The whole circuit has 163 MOS instances: 60 in the rectifier, 5 in the clamp, 8 in the bias, 13 in the sensor, 16 in the timing cell, 45 in the sampling core and 16 in the kit inverters that drive the logic's outputs into the analog blocks. A 2.5 us run of the whole circuit took 171 s of wall time on this machine with three other simulations running, about 65 s per simulated us.
