@@ -89,6 +89,31 @@ test mux-2 {switch off leakage at fast_hot} -body {
     budget mux_leakage [figure [bench rect_mux fast_hot] rect_mux_leak_na] <= 10
 } -result pass
 
+foreach corner {typical slow_cold fast_hot} {
+    test timing-$corner "logic clock from vdd alone and no strobe with the bias off, $corner" -body {
+        set figures [bench timing $corner]
+        list [budget lclk_delay [figure $figures lclk_delay_ns] >= 250] \
+            [budget lclk_delay [figure $figures lclk_delay_ns] <= 800] \
+            [budget lclk_edges [figure $figures lclk_edges_per_clk_edge] == 1] \
+            [budget strobe_off [figure $figures strobe_off_mv] < 10] \
+            [budget strobe_width [figure $figures strobe_width_ns] >= 30] \
+            [budget strobe_width [figure $figures strobe_width_ns] <= 200]
+    } -result {pass pass pass pass pass pass}
+
+    test sensor-$corner "sense window, steps, drop held and trim mode, $corner" -body {
+        set figures [bench sensor_dc $corner]
+        list [budget sense_window [figure $figures sense_2ua_v] >= 0.05] \
+            [budget sense_window [figure $figures sense_150ua_v] <= 0.45] \
+            [budget sense_step [figure $figures step_2ua_mv] >= 3.6] \
+            [budget sense_step [figure $figures step_150ua_mv] >= 3.6] \
+            [budget sense_step [figure $figures step_0p5ua_mv] >= 3.6] \
+            [budget sensor_drop [figure $figures vds_2ua_mv] <= 20] \
+            [budget sensor_drop [figure $figures vds_150ua_mv] <= 20] \
+            [budget trim_sense [figure $figures trim_sense_v] >= 0.05] \
+            [budget trim_sense [figure $figures trim_sense_v] <= 0.45]
+    } -result {pass pass pass pass pass pass pass pass pass}
+}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
