@@ -3,7 +3,7 @@
 namespace eval search {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable period_us 10.0
-    variable max_step 0.1n
+    variable max_step 70p
     variable step_limit 0.15
     variable configurations {0 1 2 3 4}
     variable stages {12 6 4 3 2}
@@ -102,33 +102,30 @@ proc search::choose_pair {currents} {
     return [lindex [lsort -real -decreasing -index 2 $all] 0]
 }
 
-# Judge a run against the ideal one: every decision on a pair that differs by the step
-# limit or more must match, and the run must hold at least one such decision.
-# Each sequence lists the configuration in each period.
+# Judge a one-step run against the ideal one. The sequences list the configuration in
+# the start, probe and decision periods. The start and the probe involve no decision and
+# must match; the decision must match when the pair differs by the step limit or more.
+# Returns {ok judged why}.
 proc search::judge {actual ideal currents} {
     variable step_limit
-    if {[llength $actual] != [llength $ideal]} {
-        error "sequences of unequal length: [llength $actual] and [llength $ideal]"
+    if {[llength $actual] != 3 || [llength $ideal] != 3} {
+        error "a step run has three periods, not [llength $actual] and [llength $ideal]"
     }
-    set judged 0
-    for {set k 1} {$k < [llength $ideal]} {incr k} {
+    lassign $ideal start probe
+    for {set k 0} {$k < 2} {incr k} {
         if {[lindex $actual $k] != [lindex $ideal $k]} {
-            return [list 0 $judged "period $k: configuration [lindex $actual $k], ideal [lindex $ideal $k]"]
-        }
-        set before [lindex $ideal [expr {$k - 1}]]
-        set now [lindex $ideal $k]
-        if {$before != $now} {
-            set a [figure $currents $before]
-            set b [figure $currents $now]
-            if {max($a, $b) >= (1.0 + $step_limit) * min($a, $b)} {
-                incr judged
-            }
+            return [list 0 0 "period $k: configuration [lindex $actual $k], ideal [lindex $ideal $k]"]
         }
     }
-    if {$judged == 0} {
-        return [list 0 0 "no decision on a pair that differs by the step limit"]
+    set a [figure $currents $start]
+    set b [figure $currents $probe]
+    if {max($a, $b) < (1.0 + $step_limit) * min($a, $b)} {
+        return [list 1 0 "pair $start and $probe closer than the step limit, not judged"]
     }
-    return [list 1 $judged "matches the ideal search"]
+    if {[lindex $actual 2] != [lindex $ideal 2]} {
+        return [list 0 1 "decision on $start and $probe: configuration [lindex $actual 2], ideal [lindex $ideal 2]"]
+    }
+    return [list 1 1 "decision on $start and $probe matches the ideal search"]
 }
 
 # Write the ngspice start-up file for one run folder.

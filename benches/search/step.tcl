@@ -1,4 +1,4 @@
-# one search step in both orders on transistors
+# one search step from each end of a pair on transistors
 
 source [file join [file dirname [info script]] search.tcl]
 
@@ -19,11 +19,8 @@ dict for {cfg current} $currents {
 lassign [search::choose_pair $currents] lower upper ratio
 search::say "pair $lower and $upper, ratio [format %.3f $ratio]"
 set ideal_down [search::ideal_sequence $upper $currents 3]
-set ideal_up [search::ideal_sequence $lower $currents 4]
-set orders [expr {1 + ($lower == 0 || [lindex $ideal_up 2] == $upper)}]
-if {$lower == 0 || [lindex $ideal_up 2] != $upper} {
-    set ideal_up [lrange $ideal_up 0 2]
-}
+set ideal_up [search::ideal_sequence $lower $currents 3]
+set orders [expr {1 + ($lower == 0)}]
 
 # both runs in parallel
 set jobs [dict create]
@@ -35,6 +32,7 @@ foreach {name start ideal} [list from_upper $upper $ideal_down from_lower $lower
 }
 set logs [search::run_all $jobs [dict keys $jobs]]
 
+# every judged decision right, and at least one judged
 set correct 1
 set judged 0
 foreach {name ideal} [list from_upper $ideal_down from_lower $ideal_up] {
@@ -43,6 +41,10 @@ foreach {name ideal} [list from_upper $ideal_down from_lower $ideal_up] {
     search::say "$name: whole circuit $actual, ideal $ideal: $why"
     set correct [expr {$correct && $ok}]
     incr judged $count
+}
+if {$judged == 0} {
+    search::say "no decision was judged"
+    set correct 0
 }
 
 puts "pair_ratio = [format %.4f $ratio]"

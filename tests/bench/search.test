@@ -50,21 +50,26 @@ test pair-3 {no pair above the limit gives the widest} -body {
     lrange [search::choose_pair {0 10.0 1 11.0 2 12.0 3 12.5 4 12.0}] 0 1
 } -result {0 1}
 
-test judge-1 {a matching run passes} -body {
-    search::judge {2 2 1 0} {2 2 1 0} {0 30.0 1 20.0 2 10.0 3 5.0 4 1.0}
-} -result {1 2 {matches the ideal search}}
+test judge-1 {a matching decision is judged and passes} -body {
+    search::judge {2 1 0} {2 1 0} {0 30.0 1 20.0 2 10.0 3 5.0 4 1.0}
+} -result {1 1 {decision on 2 and 1 matches the ideal search}}
 
 test judge-2 {a swapped decision fails} -body {
-    lindex [search::judge {2 2 1 3} {2 2 1 0} {0 30.0 1 20.0 2 10.0 3 5.0 4 1.0}] 0
-} -result 0
+    lrange [search::judge {2 1 3} {2 1 0} {0 30.0 1 20.0 2 10.0 3 5.0 4 1.0}] 0 1
+} -result {0 1}
 
-test judge-3 {decisions only on close pairs fail as unjudged} -body {
-    lrange [search::judge {2 2 1 0} {2 2 1 0} {0 10.0 1 10.5 2 10.0 3 5.0 4 1.0}] 0 1
+test judge-3 {a decision on a close pair is not judged, either way} -body {
+    list [lrange [search::judge {2 1 0} {2 1 0} {0 10.0 1 10.5 2 10.0 3 5.0 4 1.0}] 0 1] \
+        [lrange [search::judge {2 1 3} {2 1 0} {0 10.0 1 10.5 2 10.0 3 5.0 4 1.0}] 0 1]
+} -result {{1 0} {1 0}}
+
+test judge-4 {a wrong probe fails before any decision} -body {
+    lrange [search::judge {2 3 4} {2 1 0} {0 30.0 1 20.0 2 10.0 3 5.0 4 1.0}] 0 1
 } -result {0 0}
 
-test judge-4 {runs of unequal length fail} -body {
-    search::judge {2 2 1} {2 2 1 0} {0 1.0 1 1.0 2 1.0 3 1.0 4 1.0}
-} -returnCodes error -match glob -result {sequences of unequal length*}
+test judge-5 {a run of another length fails} -body {
+    search::judge {2 2 1 0} {2 2 1 0} {0 1.0 1 1.0 2 1.0 3 1.0 4 1.0}
+} -returnCodes error -match glob -result {a step run has three periods*}
 
 test sequence-1 {whole-circuit periods are decoded in order} -body {
     search::whole_sequence "period 0 pins 0 1.2 0 busy 1.2\nperiod 1 pins 0 1.2 1.2 busy 1.2\n" 2 1.2

@@ -16,17 +16,17 @@ A whole search from reset at -10 dBm at typical. Reset, a search request at 1 us
 
 ## search_step
 
-One search step at the power that the row sets, from a settled configuration. The bench takes the neighbouring pair whose currents differ by the smallest ratio at or above 1.15 and runs the whole circuit twice in parallel:
+One search step at the power that the row sets, from a settled configuration. The bench takes the neighbouring pair whose currents differ by the smallest ratio at or above 1.15 and runs the whole circuit twice in parallel, each for three periods (start, probe, decision):
 
-| run | start | first decision |
+| run | start | decision |
 |---|---|---|
-| from_upper | the configuration with fewer stages of the pair | its first probe is the other one of the pair |
-| from_lower | the configuration with more stages | its first probe goes one step further up in stage count (unless it is configuration 0); when that probe is worse, the reverse probe reaches the pair's other configuration and is compared with the starting sample after 20 us on its hold capacitor |
+| from_upper | the configuration of the pair with fewer stages | its first probe is the pair's other configuration, so the decision is on the chosen pair |
+| from_lower | the configuration of the pair with more stages | its first probe goes one step further up in stage count, or to the pair's other configuration when the start is configuration 0, where the pair is then compared in both orders |
 
-Each run starts where a search stands after its warm-up: the rectifier settled in the starting configuration (`rect_start.inc`), the logic placed by `benches/rtl/search_logic_preset.sv` in the state it has at the end of the warm-up (bias on, bypass open, the starting sample going into capacitor a), and the first clock edge at 6 us. The bias, sensor and hold settle from the operating point in the first 6 us. The warm-up from reset and the bias start from power-down are covered by search_whole and bias_startup.
+The two runs usually expect opposite decisions, so a decision stuck at either value fails one of them. Each run starts where a search stands after its warm-up: the rectifier settled in the starting configuration (`rect_start.inc`), the logic placed by `benches/rtl/search_logic_preset.sv` in the state it has at the end of the warm-up (bias on, bypass open, the starting sample going into capacitor a), and the first clock edge at 6 us. The bias, sensor and hold settle from the operating point in those 6 us. The warm-up from reset and the bias start from power-down are covered by search_whole and bias_startup. The reverse probe on transistors, with its starting sample held for 20 us, is not run by this bench, because a fourth period costs 10 us of whole-circuit simulation at every corner and power. The RTL sequence bench covers its logic and the hold bench its droop over 20 us.
 
-A run is correct when its configuration in every period matches the ideal search through the last decision simulated, and at least one decision on a pair 15% or more apart was judged. `correct` is 1 when both runs are correct. `pair_ratio` and `pair_orders` (2 when the pair was compared in both orders) are printed with it.
+The start and probe periods must match the ideal search. The decision must match it when the pair differs by 15% or more, and is not judged otherwise. `correct` is 1 when every judged decision matches and at least one decision was judged. `pair_ratio`, `pair_orders` and `decisions_judged` are printed with it.
 
 ## Simulation settings and cost
 
-Trapezoidal integration with a 50 ps step limit, as for every RF bench (see `integration.md`). The whole circuit has 163 MOS instances: 60 in the rectifier, 5 in the clamp, 8 in the bias, 13 in the sensor, 16 in the timing cell, 45 in the sampling core and 16 in the kit inverters that drive the logic's outputs into the analog blocks. A 2.5 us run of the whole circuit took 171 s of wall time on this machine with three other simulations running, about 65 s per simulated us.
+Trapezoidal integration with a 70 ps step limit. The rectifier benches use 50 ps (see `integration.md`). On rect_config at -10 dBm at typical, 70 ps gave 1.0% less current than 50 ps in configurations 3 and 4 (19.05 and 23.45 uA against 19.24 and 23.66 uA), their ratio moved by 0.08%, and the run took 65 s instead of 82 to 95 s. 100 ps gave 4.8% less current and moved the ratio by 0.5%. The whole circuit has 163 MOS instances: 60 in the rectifier, 5 in the clamp, 8 in the bias, 13 in the sensor, 16 in the timing cell, 45 in the sampling core and 16 in the kit inverters that drive the logic's outputs into the analog blocks. A 2.5 us run of the whole circuit took 171 s of wall time on this machine with three other simulations running, about 65 s per simulated us.
