@@ -323,6 +323,9 @@ proc search::whole_deck {start prf_dbm periods trim_code} {
     append deck ".model search_logic d_cosim simulation=\"ivlng\" sim_args=\[$sim_args\] delay=1e-12\n"
     append deck ".param prf_dbm=$prf_dbm start_cfg=$start_cfg trim_code=$trim_code\n"
     append deck $pins
+    # XSPICE cuts trtol to 1 for its event timing; the analog part integrates as every
+    # RF bench does, with the default of 7
+    append deck ".options xtrtol=7\n"
     append deck ".control\n"
     append deck "save v(cfg0) v(cfg1) v(cfg2) v(busy) v(decision)\n"
     append deck "tran $max_step ${stop}u 0 $max_step\n"
