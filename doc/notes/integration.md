@@ -33,3 +33,15 @@ The first cut's rect_config run at cfg 2 and -10 dBm was repeated once with `.op
 The trapezoidal result is 1.9% above gear, just inside the 2% allowance, so the RF benches keep the default.
 
 At this rate a whole-circuit bench with about 150 MOS instances runs at about 55 s per simulated us if every instance sees RF, so an 80 us search takes about 70 minutes. Blocks without RF (bias, timing, the core between strobes) cost less per instance, so this is an upper estimate.
+
+## Whole circuit
+
+The whole-circuit benches (search_whole, search_step) hold 163 MOS instances and the logic through d_cosim. With an XSPICE device in the netlist ngspice cuts trtol from 7 to 1, which tightens the step control of every analog node. In the first 14 us of a sweep from reset at -10 dBm at typical (reset, warm-up and the first sample), the same deck advanced as follows in 490 s of CPU, one thread each, three runs side by side:
+
+| step limit | xtrtol | simulated | CPU per simulated us |
+|---|---|---|---|
+| 70 ps | 1 (ngspice's choice) | 6.35 us | 77 s |
+| 100 ps | 1 | 5.97 us | 82 s |
+| 70 ps | 7 | 8.64 us | 57 s |
+
+So the step is set by the local truncation error, not by the step limit, and a wider limit gains nothing. The whole-circuit benches set `.options xtrtol=7`, which gives the analog nodes the same trapezoidal step control as the rectifier benches, and keep the 70 ps limit. The logic's events still fall on their own breakpoints. Run alone to its end, the xtrtol=7 deck took 741 s for 14 us (53 s per us), with 200,083 time points, every one at the 70 ps limit, and 3.5 Newton iterations per point.
