@@ -17,13 +17,13 @@ didymorect is a 915 MHz RF energy-harvesting macro on IHP SG13G2. Twelve Dickson
 
 ## Results
 
-RESULTS_TABLE
+RESULTS
 
-A figure marked schematic comes from ngspice on the xschem netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the real-number model does not exist yet. Every row that is not met, and every part that is not built, is listed in `signoff/pending` with its reason.
+Every figure comes from the run named beside it. A schematic figure comes from ngspice on the xschem netlists with the kit's junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the real-number model does not exist yet. Every row that is not met, and every part that is not built, is listed in `signoff/pending` with its reason.
 
 ## Using it
 
-You need the tools of the `chip` machine: ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog (with ngspice's `ivlng` shim), Tcl 8.6 and Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the tools of the `chip` machine: ngspice 45 with the kit's OSDI models and the `ivlng` shim for Icarus, xschem, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl 8.6, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run a whole search at typical, from reset at -10 dBm, with its progress printed:
 
@@ -31,7 +31,7 @@ Run a whole search at typical, from reset at -10 dBm, with its progress printed:
 make search
 ```
 
-It builds the netlists and the logic, runs the `search_whole` bench through `signoff sim`, and prints the configuration that the transistors chose in each period beside the ideal search. It takes about SEARCH_MINUTES minutes.
+It builds the netlists and the logic, runs the `search_whole` bench through `signoff sim`, reports the simulated time every half minute, and ends with the configuration that the transistors chose in each period beside the ideal search. It takes about an hour on one core.
 
 Run the project's tests:
 
@@ -39,17 +39,20 @@ Run the project's tests:
 make test
 ```
 
-`.ci/run` installs what is missing, builds every netlist and the logic from source, runs `make test`, runs `signoff run signoff/didymorect.toml` whole, prints `signoff/pending`, and ends with a line `N passed, N failed`. CI_TIME
+They are the logic's sequence and reset benches in Icarus, the tests of the search and flow measurements, the block budgets that no specification row holds (stress, clamp, switches, timing and sensor at every corner), and the trim procedure's tests. `.ci/run` installs what is missing, builds every netlist and the logic from source, runs `make test`, runs `signoff run signoff/didymorect.toml` whole, prints `signoff/pending`, and ends with a line `N passed, N failed`.
 
-## Layout of the project
+CITIME
+
+## Project layout
 
 | folder | contents |
 |---|---|
 | cells | leaf cells, xschem schematics |
 | spice | assemblies: rectifier, core, top level, logic binding |
 | rtl | search logic |
-| benches | ngspice decks, shared bench includes, the search bench scripts (Tcl) and the ideal-plant logic bench |
+| flow | the logic's configuration for the kit's stock OpenROAD flow |
+| benches | ngspice decks, shared bench includes, the search and flow bench scripts (Tcl) and the ideal-plant logic bench |
 | trim | trim procedure and its command bench (Python) |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | project tests, test cases and planted faults |
-| doc | design review, design notes of each block |
+| doc | design review and the design notes of each block |
