@@ -21,11 +21,9 @@ xtiming vdd vss clk nbias pbias strobe lclk timing
 * sample-and-hold, comparator and trim
 xcore vdd vss sense clk phase both strobe trim0 trim1 trim2 trim3 trim4 nbias pbias decision core
 
-* search logic inputs. One threshold at half the supply: a band between two thresholds
-* reads as x, and Icarus takes both 0 to x and x to 1 as rising edges, which clocked the
-* logic twice on every lclk rise.
+* search logic inputs
 abridge_in [lclk rst_n search trim_test decision] [d_clk d_rst_n d_search d_trim_test d_decision] logic_in
-.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-10 fall_delay=1e-10
+.model logic_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-10 fall_delay=1e-10
 
 * search logic; the model search_logic binds the compiled RTL (spice/search_logic.spice)
 alogic [d_clk d_rst_n d_search d_trim_test d_decision]

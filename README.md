@@ -17,7 +17,27 @@ didymorect is a 915 MHz RF energy-harvesting macro on IHP SG13G2. Twelve Dickson
 
 ## Results
 
-RESULTS
+The rows are the specification's, judged by `signoff run signoff/didymorect.toml` in a CI run of commit d384aec on this machine (`.ci/run`, 3720 s), on the schematics with estimated wire loads. A dash marks a part that is not built.
+
+| row | limit | worst figure | corner of the worst | from |
+|---|---|---|---|---|
+| sensitivity: current into 1.0 V at -13 dBm | at least 1 uA | 5.26 uA | slow_cold | schematic |
+| supply current of bias, sensor, timing, sample-and-hold, comparator | at most 0.4 uA | 0.139 uA | typical only | schematic |
+| bias start-up, slower of power-down, all-zero and power-up starts | at most 5 us | 4.06 us | slow_cold | schematic |
+| sensor loop phase margin at 2 and 150 uA | at least 45 deg | 75.8 deg | slow_cold, 2 uA | schematic |
+| hold droop over 20 us at 70 C | within 0.5 mV | -0.23 mV | fast_hot | schematic (layout not drawn) |
+| trimmed offset at typical, 30 samples | within 1 mV | 1.78 mV, 7 samples outside | typical | schematic (layout not drawn), open |
+| trimmed offset at every corner, 90 samples | within 2 mV | -7.02 mV, 4 samples outside | fast_hot | schematic (layout not drawn), open |
+| search step at -15 and -5 dBm | correct | see below | every corner | schematic with the logic |
+| whole search from reset at -10 dBm | at least 92% | see below | typical | schematic with the logic |
+| logic reset test, unknown outputs | 0 | 0 | | Icarus |
+| logic routed, violations | 0 | 0 | | stock OpenROAD flow |
+| logic setup and hold slack with a 5% derate | at least 0 ns | hold 0.080 ns | fast | stock OpenROAD flow |
+| accuracy at -15, -10, -5 dBm, model against transistors, logic bench | | - | | model not built |
+
+In that run the search rows failed (step decisions 0 at every corner and power, whole search 25.8%) because the logic was clocked twice on every lclk edge; see `doc/notes/logic_bridge.md`. The fix is known and not yet run on the whole circuit, so the three search rows are open.
+
+Block figures that no row holds, from `make test` and the block benches (schematic): the rectifier delivers 23.7 uA into 1.0 V at -10 dBm at typical in its best configuration (2 stages), 24.2% efficiency at -5 dBm; the sensor holds 11.9 to 17.7 mV over 2 to 150 uA at every corner with steps of 4.2 to 7.5 mV per 15%; the clamp holds 1.37 V at 300 uA at typical and 1.56 V at slow_cold (open); the highest lv oxide voltage at -5 dBm at fast_hot is 1.47 V; the untrimmed offset sigma is 1.41 mV over 30 typical samples; the trim DAC spans -4.94 to +5.00 mV (open against 20 mV).
 
 Every figure comes from the run named beside it. A schematic figure comes from ngspice on the xschem netlists with the kit's junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the real-number model does not exist yet. Every row that is not met, and every part that is not built, is listed in `signoff/pending` with its reason.
 
@@ -41,7 +61,7 @@ make test
 
 They are the logic's sequence and reset benches in Icarus, the tests of the search and flow measurements, the block budgets that no specification row holds (stress, clamp, switches, timing and sensor at every corner), and the trim procedure's tests. `.ci/run` installs what is missing, builds every netlist and the logic from source, runs `make test`, runs `signoff run signoff/didymorect.toml` whole, prints `signoff/pending`, and ends with a line `N passed, N failed`.
 
-CITIME
+A whole CI run took 3720 s (62 minutes) on this machine's 8 cores, of which `signoff run` took 58 minutes and `make test` about 5. The critical path is search_whole, about 53 s of CPU per simulated microsecond for 64 us, with the 12 whole-circuit step runs, the 90 trim samples and the rectifier runs beside it at a lower priority. The 30-minute aim is missed, and a machine with 2 cores would need about three hours, past CI's limit.
 
 ## Project layout
 

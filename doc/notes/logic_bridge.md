@@ -1,7 +1,7 @@
 # Logic clock seen twice
 
-The first whole-circuit step runs took two decisions on every rising edge of lclk. From configuration 1 at -15 dBm at typical the transistors went 1, 2, 1 where the ideal search goes 1, 0, 2.
+The whole-circuit step runs took two decisions on every rising edge of lclk. From configuration 1 at -15 dBm at typical the transistors went 1, 2, 1 where the ideal search goes 1, 0, 2, and the whole search from reset at -10 dBm delivered 25.8% of the best configuration's current.
 
-The cause was the adc_bridge in front of the logic's inputs. Its two thresholds, at 0.45 and 0.55 of the supply, read the band between them as x. The lclk edge from the timing cell crosses that band over a few time steps, and Icarus takes both the 0-to-x and the x-to-1 change as a rising edge, so `always_ff @(posedge clk)` ran twice.
+The cause is the adc_bridge in front of the logic's inputs (`logic_in` in `spice/didymorect.spice`). Its two thresholds, at 0.45 and 0.55 of the supply, read the band between them as x. The lclk edge from the timing cell crosses that band over a few time steps, and Icarus takes both the 0-to-x and the x-to-1 change as a rising edge, so `always_ff @(posedge clk)` runs twice.
 
-The bridge now has one threshold at half the supply, so an input never reads as x. A ramp from 0 to 1.2 V in 100 ns then gives one clean change at its midpoint.
+The fix is one threshold at half the supply (`in_low` and `in_high` both `{0.5*vdd}`), so that an input never reads as x. In a small deck, a ramp from 0 to 1.2 V in 100 ns through such a bridge gave one clean change at its midpoint. The fix is not applied yet. The whole-circuit benches take about an hour, and the runs with the fix in place could not finish before the end of the work that found the fault, so the search rows stay open with this note as their reason.
