@@ -37,9 +37,20 @@ The rows are the specification's, judged by `signoff run signoff/didymorect.toml
 
 In that run the search rows failed (step decisions 0 at every corner and power, whole search 25.8%) because the logic was clocked twice on every lclk edge; see `doc/notes/logic_bridge.md`. The fix is known and not yet run on the whole circuit, so the three search rows are open.
 
-Block figures that no row holds, from `make test` and the block benches (schematic): the rectifier delivers 23.7 uA into 1.0 V at -10 dBm at typical in its best configuration (2 stages), 24.2% efficiency at -5 dBm; the sensor holds 11.9 to 17.7 mV over 2 to 150 uA at every corner with steps of 4.2 to 7.5 mV per 15%; the clamp holds 1.37 V at 300 uA at typical and 1.56 V at slow_cold (open); the highest lv oxide voltage at -5 dBm at fast_hot is 1.47 V; the untrimmed offset sigma is 1.41 mV over 30 typical samples; the trim DAC spans -4.94 to +5.00 mV (open against 20 mV).
+Block figures that no row holds, all from the schematics:
 
-Every figure comes from the run named beside it. A schematic figure comes from ngspice on the xschem netlists with the kit's junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the real-number model does not exist yet. Every row that is not met, and every part that is not built, is listed in `signoff/pending` with its reason.
+| figure | value | run |
+|---|---|---|
+| output current into 1.0 V at -10 dBm, best configuration (2 stages), typical | 23.7 uA | rect_config, `doc/notes/rectifier.md` |
+| peak efficiency into 1.0 V, typical (stretch row of the model, 25%) | 24.2% at -5 dBm | rect_config |
+| sensor drop held, 2 to 150 uA, every corner | 11.9 to 17.7 mV | sensor_dc in `make test` |
+| sensor step per 15%, 0.5 to 150 uA, every corner | 4.2 to 7.5 mV | sensor_dc in `make test` |
+| clamp voltage at 300 uA | 1.37 V typical, 1.56 V slow_cold (open) | clamp in `make test` |
+| highest lv oxide voltage at -5 dBm, fast_hot | 1.47 V | stress in `make test` |
+| untrimmed offset sigma, 30 typical samples | 1.41 mV | trim in the CI run |
+| trim DAC span at typical | -4.94 to +5.00 mV (open) | comparator bench, `doc/notes/core.md` |
+
+A schematic figure comes from ngspice on the xschem netlists with the kit's junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the real-number model does not exist yet. Every row that is not met, and every part that is not built, is listed in `signoff/pending` with its reason.
 
 ## Using it
 
