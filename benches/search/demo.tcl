@@ -23,7 +23,7 @@ proc progress {} {
         close $f
         set times [regexp -all -inline {Reference value :\s+(\S+)} $tail]
         if {[llength $times]} {
-            set simulated "[format %.2f [expr {[lindex $times end] * 1e6}]] us of 68 us"
+            set simulated "[format %.2f [expr {[lindex $times end] * 1e6}]] us of 64 us"
         }
     }
     puts "demo: [expr {[clock seconds] - $start}] s, whole circuit at $simulated"
