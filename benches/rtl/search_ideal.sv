@@ -34,9 +34,13 @@ module search_ideal;
 
     // clock and the delayed logic clock
     initial begin
+        real clock_us, sample_us;
         sweep = $test$plusargs("sweep");
-        t_clock = sweep ? 2us : 6us;
-        t_sample = sweep ? 2us : -4us;
+        // the transistor bench's timing comes from benches/search/search.tcl
+        if (!$value$plusargs("clock_us=%f", clock_us) || !$value$plusargs("sample_us=%f", sample_us))
+            $fatal(1, "search_ideal: +clock_us and +sample_us missing");
+        t_clock = clock_us * 1us;
+        t_sample = sample_us * 1us;
         #(t_clock);
         forever begin
             clk = 1'b1;

@@ -256,7 +256,8 @@ proc search::config_currents {prf_dbm} {
 # Configuration in each period from the ideal plant, with the measured currents.
 proc search::ideal_sequence {start currents periods} {
     variable root
-    set args [list vvp -n [file join $root build rtl search_ideal]]
+    lassign [timing $start] clock_us sample_us
+    set args [list vvp -n [file join $root build rtl search_ideal] +clock_us=$clock_us +sample_us=$sample_us]
     if {$start eq "sweep"} {
         lappend args +sweep
     } else {
@@ -279,7 +280,8 @@ proc search::ideal_sequence {start currents periods} {
     return $sequence
 }
 
-# Clock start and sampling point of each period, in us, as the ideal bench has them.
+# Clock start and sampling point of each period, in us, for both the transistor and the
+# ideal bench.
 # A sweep starts from reset; a climb starts with its warm-up done, the starting
 # configuration tracked until the first clock edge.
 proc search::timing {start} {
