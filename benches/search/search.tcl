@@ -301,7 +301,7 @@ proc search::whole_deck {start prf_dbm periods trim_code} {
         set logic [file join $root build rtl search_logic]
         set sim_args "\"$logic\""
         set start_cfg 0
-        set pins ""
+        set pins ".param t_clock=${clock_us}u\n"
     } else {
         set logic [file join $root build rtl search_logic_preset]
         set sim_args "\"$logic\" \"+start_cfg=$start\""
