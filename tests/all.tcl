@@ -5,16 +5,25 @@ cd $root
 
 set passed 0
 set failed 0
-set suites {tests/logic/logic.test tests/bench/search.test tests/bench/flow.test}
-foreach extra [glob -nocomplain tests/design/*.test] {
+set suites {tests/logic/logic.test tests/logic/clock.test tests/bench/search.test tests/bench/flow.test}
+foreach extra [lsort [glob -nocomplain tests/design/*.test]] {
     lappend suites $extra
 }
 
-# run each tcltest suite in its own interpreter
+# start every tcltest suite in its own interpreter, side by side
 foreach suite $suites {
+    puts "tests: starting $suite"
+    set channel($suite) [open "|tclsh $suite 2>@1" r]
+}
+puts "tests: starting python3 -m pytest tests"
+set pytest [open "|python3 -m pytest -q -p no:cacheprovider tests 2>@1" r]
+flush stdout
+
+# collect the suites in order
+foreach suite $suites {
+    set output [read $channel($suite)]
+    catch {close $channel($suite)}
     puts "tests: $suite"
-    flush stdout
-    set status [catch {exec tclsh $suite 2>@1} output]
     puts $output
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
         puts "tests: $suite printed no totals"
@@ -26,9 +35,9 @@ foreach suite $suites {
 }
 
 # trim procedure tests
+set output [read $pytest]
+catch {close $pytest}
 puts "tests: python3 -m pytest tests"
-flush stdout
-set status [catch {exec python3 -m pytest -q -p no:cacheprovider tests 2>@1} output]
 puts $output
 set pytest_pass 0
 set pytest_fail 0

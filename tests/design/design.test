@@ -6,49 +6,18 @@ namespace import tcltest::*
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
 
-# Run one bench at one corner through signoff sim; return its figures as a dict.
-proc bench {name corner} {
-    puts "design: signoff sim $name at $corner"
-    flush stdout
-    return [parse $name $corner [exec signoff sim signoff/didymorect.toml $name --corner $corner 2>@1]]
-}
+source [file join $root tests design bench.tcl]
 
-# Read the figures line that signoff sim prints for a bench at a corner.
-proc parse {name corner output} {
-    if {![regexp -line "^$name $corner: (.*)$" $output -> list]} {
-        error "no figures from $name at $corner:\n$output"
-    }
-    set figures [dict create]
-    foreach item [split $list ","] {
-        if {![regexp {^\s*(\S+)=(\S+)\s*$} $item -> key value] || ![string is double -strict $value]} {
-            error "garbled figure '$item' from $name"
-        }
-        dict set figures $key $value
-    }
-    return $figures
+# Start every bench at the corners its budgets need, side by side and at a low priority,
+# so that beside a sign-off run they leave the longest run its core.
+set corners {
+    stress fast_hot
+    clamp {slow_cold fast_hot}
+    rect_mux {slow_cold fast_hot}
+    timing {typical slow_cold fast_hot}
+    sensor_dc {typical slow_cold fast_hot}
 }
-
-proc figure {figures name} {
-    if {![dict exists $figures $name]} {
-        error "figure $name missing"
-    }
-    return [dict get $figures $name]
-}
-
-# A budget missed and listed in signoff/pending is printed and passes; any other miss fails.
-proc budget {key value op limit} {
-    if {[expr "$value $op $limit"]} {
-        return pass
-    }
-    set f [open signoff/pending r]
-    set pending [read $f]
-    close $f
-    if {[regexp -line "^$key\\s" $pending]} {
-        puts "design: listed miss $key: $value against $op $limit"
-        return pass
-    }
-    return "miss: $value against $op $limit"
-}
+start_benches $corners
 
 test parse-1 {figures are read from the bench line} -body {
     parse clamp slow_cold "note\nclamp slow_cold: clamp_v_300ua=1.559, clamp_i_1v_na=3.7\nNot a sign-off."
