@@ -92,24 +92,63 @@ def test_both_signs_move_the_code_apart():
     assert minus == 19
 
 
-def test_seeded_noise_stays_within_one_millivolt():
-    print("trimming 200 noisy stubs, seed 7")
+def test_comparator_noise_refuses_few_parts():
+    print("trimming 200 stubs with 0.23 mV rms of seeded noise, seed 7")
     draw = random.Random(7)
+    trimmed = 0
     worst = 0.0
     for index in range(200):
         offset = draw.uniform(-4.5, 4.5)
-        stub = StubComparator(offset, flipped=bool(index % 2), noise_mv=0.2, seed=index)
-        result = trim(stub, strobes=5, report=quiet)
+        stub = StubComparator(offset, flipped=bool(index % 2), noise_mv=0.23, seed=index)
+        try:
+            result = trim(stub, strobes=5, report=quiet)
+        except TrimError:
+            continue
+        trimmed += 1
         worst = max(worst, abs(level_mv(result.code) + offset))
-    print(f"worst residual {worst:.3f} mV")
+    print(f"{trimmed} of 200 trimmed, worst residual {worst:.3f} mV")
+    assert trimmed >= 196
     assert worst < 1.0
+
+
+class AlternatingComparator:
+    """Decides 0 and 1 on alternate runs, whatever the code."""
+
+    def __init__(self):
+        self.runs = 0
+
+    def decisions(self, code, count):
+        self.runs += 1
+        return [(self.runs + 1) % 2] * count
+
+
+def test_contradicting_comparator_is_refused():
+    print("trimming a comparator that contradicts itself")
+    with pytest.raises(TrimError, match="refused"):
+        trim(AlternatingComparator(), strobes=3, report=quiet)
+
+
+def test_checks_read_one_below_and_two_above():
+    print("checking which codes are read again")
+    result = trim(StubComparator(1.0), strobes=3, report=quiet)
+    checked = [code for code, _, _ in result.trials[-2:]]
+    assert checked == [result.code - 1, result.code + 2]
+
+
+def test_checks_stay_inside_the_codes():
+    print("trimming offsets at both ends of the range")
+    for offset, expected in ((19.0, 0), (-19.0, 30)):
+        result = trim(StubComparator(offset), strobes=3, report=quiet)
+        checked = [code for code, _, _ in result.trials[-2:]]
+        assert result.code == expected
+        assert all(0 <= code < CODES for code in checked)
 
 
 def test_run_count():
     print("counting comparator runs")
     stub = StubComparator(1.0)
     trim(stub, strobes=3, report=quiet)
-    assert stub.runs == 7
+    assert stub.runs == 9
 
 
 def test_offset_outside_range_fails():

@@ -68,4 +68,14 @@ def trim(comparator, strobes=5, report=print):
         if decision == 0:
             code = trial
         report(f"trim: bit {bit} at code {trial} decides {decision}, code now {code}")
+
+    # Read the codes one below and two above again. The threshold lies between the found
+    # code and the next, so those two would refuse good parts on noise alone.
+    below = max(code - 1, 0)
+    above = min(code + 2, CODES - 1)
+    low = _read(comparator, below, strobes, trials) ^ flipped
+    high = _read(comparator, above, strobes, trials) ^ flipped
+    report(f"trim: check codes {below} and {above} decide {low} and {high}")
+    if (low, high) != (0, 1):
+        raise TrimError(f"code {code} refused: codes {below} and {above} decide {low} and {high}, not 0 and 1")
     return TrimResult(code, flipped, trials)
