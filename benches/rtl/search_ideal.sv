@@ -9,7 +9,6 @@ module search_ideal;
     localparam realtime T_SEARCH = 1us;
     localparam realtime T_LOGIC  = 400ns;
     realtime            t_clock;
-    realtime            t_sample;
     logic               sweep;
 
     logic       clk = 1'b0;
@@ -31,16 +30,16 @@ module search_ideal;
     real held_a = 0.0;
     real held_b = 0.0;
     int  periods;
+    realtime reads [12];
 
     // clock and the delayed logic clock
     initial begin
-        real clock_us, sample_us;
+        real clock_us;
         sweep = $test$plusargs("sweep");
         // the transistor bench's timing comes from benches/search/search.tcl
-        if (!$value$plusargs("clock_us=%f", clock_us) || !$value$plusargs("sample_us=%f", sample_us))
-            $fatal(1, "search_ideal: +clock_us and +sample_us missing");
+        if (!$value$plusargs("clock_us=%f", clock_us))
+            $fatal(1, "search_ideal: +clock_us missing");
         t_clock = clock_us * 1us;
-        t_sample = sample_us * 1us;
         #(t_clock);
         forever begin
             clk = 1'b1;
@@ -67,20 +66,32 @@ module search_ideal;
         if (!$value$plusargs("periods=%d", periods) || periods < 1 || periods > 12)
             $fatal(1, "search_ideal: +periods=1..12 missing");
 
-        // configuration in each period, read where the transistor bench reads it
+        for (int k = 0; k < periods; k++) begin
+            real read_us;
+            if (!$value$plusargs($sformatf("read%0d_us=%%f", k), read_us))
+                $fatal(1, "search_ideal: +read%0d_us=<time> missing", k);
+            reads[k] = read_us * 1us;
+            if (k > 0 && reads[k] <= reads[k - 1])
+                $fatal(1, "search_ideal: read times must rise");
+        end
+
+        // pins from reset, or a climb requested at once
         #1;
         if (sweep) begin
             #(T_RESET) rst_n = 1'b0;
             #300ns rst_n = 1'b1;
             #(T_SEARCH - T_RESET - 300ns) search = 1'b1;
-            #(t_clock - T_SEARCH + t_sample - 1ns);
         end else begin
             search = 1'b1;
-            #(t_clock + t_sample - 1ns);
         end
+    end
+
+    // configuration in each period, read where the transistor bench reads it
+    initial begin
+        #1;
         for (int k = 0; k < periods; k++) begin
+            #(reads[k] - $realtime);
             $display("period %0d cfg %0d busy %0d", k, cfg, busy);
-            #10us;
         end
         $finish;
     end

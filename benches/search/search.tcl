@@ -3,7 +3,9 @@
 namespace eval search {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable period_us 10.0
-    variable max_step 70p
+    variable read_after_us 1.5
+    variable window {0.05 0.45}
+    variable max_step 100p
     variable step_limit 0.15
     variable configurations {0 1 2 3 4}
     variable stages {12 6 4 3 2}
@@ -100,6 +102,18 @@ proc search::choose_pair {currents} {
         error "no configuration delivers current"
     }
     return [lindex [lsort -real -decreasing -index 2 $all] 0]
+}
+
+# Starting levels of the hold capacitors: the starting sample goes into ha and the probe
+# into hb, and the one of the configuration with less current starts at the top of the
+# sense window.
+proc search::worst_holds {start probe currents} {
+    variable window
+    lassign $window bottom top
+    if {[figure $currents $start] < [figure $currents $probe]} {
+        return [list ha $top hb $bottom]
+    }
+    return [list ha $bottom hb $top]
 }
 
 # Judge a one-step run against the ideal one. The sequences list the configuration in
@@ -256,8 +270,11 @@ proc search::config_currents {prf_dbm} {
 # Configuration in each period from the ideal plant, with the measured currents.
 proc search::ideal_sequence {start currents periods} {
     variable root
-    lassign [timing $start] clock_us sample_us
-    set args [list vvp -n [file join $root build rtl search_ideal] +clock_us=$clock_us +sample_us=$sample_us]
+    lassign [timing $start $periods] clock_us reads
+    set args [list vvp -n [file join $root build rtl search_ideal] +clock_us=$clock_us]
+    for {set k 0} {$k < $periods} {incr k} {
+        lappend args +read${k}_us=[lindex $reads $k]
+    }
     if {$start eq "sweep"} {
         lappend args +sweep
     } else {
@@ -280,23 +297,33 @@ proc search::ideal_sequence {start currents periods} {
     return $sequence
 }
 
-# Clock start and sampling point of each period, in us, for both the transistor and the
-# ideal bench.
-# A sweep starts from reset; a climb starts with its warm-up done, the starting
-# configuration tracked until the first clock edge.
-proc search::timing {start} {
+# First clock edge and the time at which each period's configuration is read, in us, for
+# both the transistor and the ideal bench. A sweep starts from reset. A climb starts with
+# its warm-up done and its starting configuration tracked until the first edge. Each
+# period after the first edge is read 1.5 us after its edge, once lclk (at most 0.8 us)
+# has applied the configuration, so a run can stop just after its last decision.
+proc search::timing {start periods} {
+    variable period_us
+    variable read_after_us
     if {$start eq "sweep"} {
-        return {2.0 2.0}
+        set clock_us 2.0
+        set reads {}
+    } else {
+        set clock_us 6.0
+        set reads [list [expr {$clock_us - 1.0}]]
     }
-    return {6.0 -4.0}
+    for {set k 0} {[llength $reads] < $periods} {incr k} {
+        lappend reads [expr {$clock_us + $k * $period_us + $read_after_us}]
+    }
+    return [list $clock_us $reads]
 }
 
 # Deck for the whole circuit: start is a configuration (a climb from it) or "sweep".
-proc search::whole_deck {start prf_dbm periods trim_code} {
+proc search::whole_deck {start prf_dbm periods trim_code {holds {}}} {
     variable root
     variable period_us
     variable max_step
-    lassign [timing $start] clock_us sample_us
+    lassign [timing $start $periods] clock_us reads
     if {$start eq "sweep"} {
         set logic [file join $root build rtl search_logic]
         set sim_args "\"$logic\""
@@ -310,7 +337,7 @@ proc search::whole_deck {start prf_dbm periods trim_code} {
     }
     set rect_start [read_file [file join $root benches inc rect_start.inc]]
     set rect_start [string map {v(xrect. v(xdut.xrect.} $rect_start]
-    set stop [expr {$clock_us + ($periods - 1) * $period_us + $sample_us + 0.1}]
+    set stop [expr {[lindex $reads end] + 0.1}]
 
     set deck "didymorect whole circuit, search from $start at $prf_dbm dBm\n"
     append deck [header]
@@ -325,14 +352,26 @@ proc search::whole_deck {start prf_dbm periods trim_code} {
     append deck ".model search_logic d_cosim simulation=\"ivlng\" sim_args=\[$sim_args\] delay=1e-12\n"
     append deck ".param prf_dbm=$prf_dbm start_cfg=$start_cfg trim_code=$trim_code\n"
     append deck $pins
+    dict for {node volts} $holds {
+        append deck ".ic v(xdut.xcore.$node)=$volts\n"
+    }
     # XSPICE cuts trtol to 1 for its event timing; the analog part integrates as every
     # RF bench does, with the default of 7
     append deck ".options xtrtol=7\n"
     append deck ".control\n"
-    append deck "save v(cfg0) v(cfg1) v(cfg2) v(busy) v(decision)\n"
+    append deck "save v(cfg0) v(cfg1) v(cfg2) v(busy) v(decision) v(xdut.sense) v(xdut.xcore.ha) v(xdut.xcore.hb)\n"
     append deck "tran $max_step ${stop}u 0 $max_step\n"
+
+    # held samples just before each clock edge, for the log
+    for {set edge $clock_us} {$edge < $stop} {set edge [expr {$edge + $period_us}]} {
+        set t [expr {$edge - 0.01}]
+        foreach node {xdut.sense xdut.xcore.ha xdut.xcore.hb} {
+            append deck "meas tran held_[string map {. _} $node] find v($node) at=${t}u\n"
+        }
+        append deck "echo \"edge ${edge} us sense \$&held_xdut_sense ha \$&held_xdut_xcore_ha hb \$&held_xdut_xcore_hb\"\n"
+    }
     for {set k 0} {$k < $periods} {incr k} {
-        set t [expr {$clock_us + $k * $period_us + $sample_us}]
+        set t [lindex $reads $k]
         foreach bit {0 1 2} {
             append deck "meas tran p${k}_cfg$bit find v(cfg$bit) at=${t}u\n"
         }

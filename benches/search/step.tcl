@@ -22,12 +22,16 @@ set ideal_down [search::ideal_sequence $upper $currents 3]
 set ideal_up [search::ideal_sequence $lower $currents 3]
 set orders [expr {1 + ($lower == 0)}]
 
-# both runs in parallel
+# both runs in parallel, each from the worst state an earlier search can leave: the hold
+# capacitor of the worse of start and probe at the top of the sense window, the other at
+# the bottom
 set jobs [dict create]
 foreach {name start ideal} [list from_upper $upper $ideal_down from_lower $lower $ideal_up] {
+    set holds [search::worst_holds [lindex $ideal 0] [lindex $ideal 1] $currents]
+    search::say "$name: hold capacitors start at $holds"
     set dir [file join $env(SIGNOFF_DIR) $name]
     file mkdir $dir
-    search::write_file [file join $dir run.sp] [search::whole_deck $start $prf_dbm [llength $ideal] $trim_code]
+    search::write_file [file join $dir run.sp] [search::whole_deck $start $prf_dbm [llength $ideal] $trim_code $holds]
     dict set jobs $name $dir
 }
 set logs [search::run_all $jobs [dict keys $jobs]]

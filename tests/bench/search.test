@@ -50,6 +50,15 @@ test pair-3 {no pair above the limit gives the widest} -body {
     lrange [search::choose_pair {0 10.0 1 11.0 2 12.0 3 12.5 4 12.0}] 0 1
 } -result {0 1}
 
+test holds-1 {the worse configuration's capacitor starts at the top, in both orders} -body {
+    list [search::worst_holds 1 2 {0 1.0 1 2.0 2 3.0 3 1.0 4 1.0}] \
+        [search::worst_holds 2 1 {0 1.0 1 2.0 2 3.0 3 1.0 4 1.0}]
+} -result {{ha 0.45 hb 0.05} {ha 0.05 hb 0.45}}
+
+test holds-2 {a missing current fails} -body {
+    search::worst_holds 1 2 {0 1.0 1 2.0}
+} -returnCodes error -match glob -result {figure '2' missing}
+
 test judge-1 {a matching decision is judged and passes} -body {
     search::judge {2 1 0} {2 1 0} {0 30.0 1 20.0 2 10.0 3 5.0 4 1.0}
 } -result {1 1 {decision on 2 and 1 matches the ideal search}}
@@ -82,6 +91,14 @@ test sequence-2 {a missing period fails} -body {
 test sequence-3 {an unexpanded measure fails} -body {
     search::whole_sequence "period 0 pins \$&p0_cfg2 0 0 busy 0\n" 1 1.2
 } -returnCodes error -match glob -result {garbled configuration pin*}
+
+test timing-1 {a sweep is read 1.5 us after each clock edge} -body {
+    search::timing sweep 3
+} -result {2.0 {3.5 13.5 23.5}}
+
+test timing-2 {a climb reads its start before the first edge} -body {
+    search::timing 2 3
+} -result {6.0 {5.0 7.5 17.5}}
 
 test ideal-1 {ideal sweep stops before the first decrease} -constraints logic -body {
     search::ideal_sequence sweep {0 10.0 1 20.0 2 30.0 3 25.0 4 5.0} 6

@@ -45,3 +45,18 @@ The whole-circuit benches (search_whole, search_step) hold 163 MOS instances and
 | 70 ps | 7 | 8.64 us | 57 s |
 
 So the step is set by the local truncation error, not by the step limit, and a wider limit gains nothing. The whole-circuit benches set `.options xtrtol=7`, which gives the analog nodes the same trapezoidal step control as the rectifier benches, and keep the 70 ps limit. The logic's events still fall on their own breakpoints. Run alone to its end, the xtrtol=7 deck took 741 s for 14 us (53 s per us), with 200,083 time points, every one at the 70 ps limit, and 3.5 Newton iterations per point.
+
+## Step limit of the whole-circuit runs
+
+A profile of the whole circuit (perf, 0.3 us from reset at typical) puts about 70% of the CPU time in the PSP model's evaluation and its maths library calls, so the cost per time point is set by the MOS instance count and the Newton iterations. Every run takes 3.5 to 3.7 iterations per point, the rectifier alone as well, and looser abstol and vntol (1e-10 and 1e-5) saved no iteration. KLU instead of the default sparse solver saved 5%. The cost per point also depends on the load of the machine: the same 1 us of the whole circuit at 100 ps took 80 s with about five other simulations running and 107 to 110 s with about seven, against the 5.5 ms per point recorded earlier with two.
+
+The step limit is therefore the lever. It was judged on the rectifier alone (rect_config decks through the sign-off header, typical, -10 dBm, 3 us, current averaged over the last microsecond), on the ratio of neighbouring configurations, which is what a search step ranks.
+
+| step limit | cfg 0 | cfg 1 | cfg 2 | cfg 3 | cfg 4 | ratios 1/0, 2/1, 3/2, 4/3 |
+|---|---|---|---|---|---|---|
+| 50 ps | 6.097 uA | 11.399 uA | 15.767 uA | 19.238 uA | 23.665 uA | 1.869, 1.383, 1.220, 1.230 |
+| 100 ps | 5.844 uA | 10.901 uA | 15.049 uA | 18.323 uA | 22.424 uA | 1.865, 1.381, 1.218, 1.224 |
+| 150 ps | 5.378 uA | 9.960 uA | 13.598 uA | 15.148 uA | 17.317 uA | 1.852, 1.365, 1.114, 1.143 |
+| 200 ps | 5.362 uA | 9.941 uA | 13.561 uA | 14.362 uA | 15.903 uA | 1.854, 1.366, 1.076, 1.107 |
+
+At 100 ps every current is 4 to 5% low and every ratio stays within 0.5% of the 50 ps one. At 150 ps the currents of the low stage counts fall by up to 27% and the ratio of configurations 3 and 2 shrinks from 1.22 to 1.11, which would turn a pair above the 15% limit into one below it. The whole-circuit runs use 100 ps, and the rectifier runs that give the true currents keep 50 ps. At the measured 8 ms per point under load, a whole search from reset (63.6 us, 636,000 points) takes about 85 minutes of CPU, and about 58 minutes at the 5.5 ms of a lightly loaded machine.

@@ -12,7 +12,7 @@ The search benches run the whole macro on transistors, with the search logic com
 
 ## search_whole
 
-A whole search from reset at -10 dBm at typical. Reset, a search request at 1 us, and clock edges from 2 us on, every 10 us. The configuration pins are read 2 us after each rising clock edge, seven periods in all (warm-up, five samples and the end of the sweep). The chosen configuration is the one on the pins in the last period, and `delivered_pct` is its current over the best configuration's current, both from the rectifier runs.
+A whole search from reset at -10 dBm at typical. Reset, a search request at 1 us, and clock edges from 2 us on, every 10 us. The configuration pins are read 1.5 us after each rising clock edge, once the logic clock (at most 0.8 us after the edge) has applied the next configuration, seven periods in all (warm-up, five samples and the end of the sweep), so the run stops at 63.6 us. The chosen configuration is the one on the pins in the last period, and `delivered_pct` is its current over the best configuration's current, both from the rectifier runs. The log of the whole-circuit run also prints sense and both held voltages just before each clock edge.
 
 ## search_step
 
@@ -23,10 +23,10 @@ One search step at the power that the row sets, from a settled configuration. Th
 | from_upper | the configuration of the pair with fewer stages | its first probe is the pair's other configuration, so the decision is on the chosen pair |
 | from_lower | the configuration of the pair with more stages | its first probe goes one step further up in stage count, or to the pair's other configuration when the start is configuration 0, where the pair is then compared in both orders |
 
-The two runs usually expect opposite decisions, so a decision stuck at either value fails one of them. Each run starts where a search stands after its warm-up: the rectifier settled in the starting configuration (`rect_start.inc`), the logic placed by `benches/rtl/search_logic_preset.sv` in the state it has at the end of the warm-up (bias on, bypass open, the starting sample going into capacitor a), and the first clock edge at 6 us. The bias, sensor and hold settle from the operating point in those 6 us. The warm-up from reset and the bias start from power-down are covered by search_whole and bias_startup. The reverse probe on transistors, with its starting sample held for 20 us, is not run by this bench, because a fourth period costs 10 us of whole-circuit simulation at every corner and power. The RTL sequence bench covers its logic and the hold bench its droop over 20 us.
+The two runs usually expect opposite decisions, so a decision stuck at either value fails one of them. Each run starts where a search stands after its warm-up: the rectifier settled in the starting configuration (`rect_start.inc`), the logic placed by `benches/rtl/search_logic_preset.sv` in the state it has at the end of the warm-up (bias on, bypass open, the starting sample going into capacitor a), and the first clock edge at 6 us. The bias and sensor settle from the operating point in those 6 us. The hold capacitors start from the worst state that an earlier search can leave. The capacitor that will hold the worse of the start and the probe starts at the top of the sense window (0.45 V) and the other at the bottom (0.05 V), so a capacitor that does not settle within its window makes the worse configuration look better. The starting capacitor tracks from 0 to 6 us, one microsecond longer than a real track window, and the probe's tracks for exactly 5 us. The start is read at 5 us, and the probe and the decision 1.5 us after the first and the second clock edge, so a run stops at 17.6 us. The warm-up from reset and the bias start from power-down are covered by search_whole and bias_startup. The reverse probe on transistors, with its starting sample held for 20 us, is not run by this bench, because a fourth period costs 10 us of whole-circuit simulation at every corner and power. The RTL sequence bench covers its logic and the hold bench its droop over 20 us.
 
 The start and probe periods must match the ideal search. The decision must match it when the pair differs by 15% or more, and is not judged otherwise. `correct` is 1 when every judged decision matches and at least one decision was judged. `pair_ratio`, `pair_orders` and `decisions_judged` are printed with it.
 
 ## Simulation settings and cost
 
-Trapezoidal integration with a 70 ps step limit. The rectifier benches use 50 ps (see `integration.md`). On rect_config at -10 dBm at typical, 70 ps gave 1.0% less current than 50 ps in configurations 3 and 4 (19.05 and 23.45 uA against 19.24 and 23.66 uA), their ratio moved by 0.08%, and the run took 65 s instead of 82 to 95 s. 100 ps gave 4.8% less current and moved the ratio by 0.5%. The whole circuit has 163 MOS instances: 60 in the rectifier, 5 in the clamp, 8 in the bias, 13 in the sensor, 16 in the timing cell, 45 in the sampling core and 16 in the kit inverters that drive the logic's outputs into the analog blocks. A 2.5 us run of the whole circuit took 171 s of wall time on this machine with three other simulations running, about 65 s per simulated us.
+Trapezoidal integration with a 100 ps step limit, chosen on the ratio of neighbouring configurations' currents (`integration.md`). The rectifier runs that give the true currents use 50 ps. The whole circuit has 163 MOS instances: 60 in the rectifier, 5 in the clamp, 8 in the bias, 13 in the sensor, 16 in the timing cell, 45 in the sampling core and 16 in the kit inverters that drive the logic's outputs into the analog blocks. It costs 5.5 to 8 ms of CPU per time point, depending on the load of the machine.
