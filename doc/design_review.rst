@@ -122,3 +122,63 @@ Second reading
      - In trim mode nothing pulls rgnd below vss, so the loop sits at its rail and sense leaves its range. The trim bench held only the core.
      - In trim mode the loop output is disconnected and a bias-fed diode device holds sense near 0.25 V. The trim bench holds the sensor in trim mode.
      - ``trim``
+
+Review of the whole circuit
+---------------------------
+
+The first cut of the whole circuit was read as built (netlists, notes, bench logs and a CI run), and the revised plan once more against the specification alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - serious
+     - The logic's input bridge read the band between 0.45 and 0.55 of vdd as x, and Icarus took 0 to x and x to 1 as two rising edges, so the logic stepped twice on every lclk edge. A whole search from reset delivered 25.8% of the best current.
+     - One threshold at vdd/2 for every logic input, in the shared binding ``search_io``.
+     - ``logic_clock`` and ``logic_ramp`` at every corner in ``make test`` (planted fault ``bridge_two_thresholds``), ``search_whole``, ``search_step``
+   * - W2
+     - serious
+     - The sensor's pull-down on sense was two bias units (about 40 nA), so a tracking 1 pF capacitor left high by an earlier search, or by the operating point, slewed at about 41 mV/us and was still far off at the end of its 5 us window, with the sensor out of regulation. Three of twelve step runs decided wrongly on pairs 28 to 67% apart.
+     - The sensor settles a tracking capacitor from either side within its window (see the sensor note). The step runs start with the capacitor of the worse configuration at the top of the sense window and the other at the bottom.
+     - ``settle`` at every corner in ``make test``, ``search_step_m15`` and ``search_step_m5``
+   * - W3
+     - serious
+     - The trim DAC covered 5 mV each side against the specification's 20 mV, and 32 uniform levels over 40 mV would be 1.3 mV apart.
+     - Segmented DAC with a decoder: fine steps of at most 0.4 mV out to at least 4.5 mV, a coarse segment out to at least 20 mV each side.
+     - ``comparator`` prints every level at its corner, trim rows
+   * - W4
+     - serious
+     - The offset moved by up to 1.2 mV between the 0.05 and 0.45 V common modes while the trim is made at one, so 7 of 30 typical samples ended beyond 1 mV.
+     - The comparator is sized for a change of at most 0.3 mV over the window and an untrimmed sigma of at most 1.2 mV. The residual is judged at both ends of the window.
+     - ``offset_trimmed_typical``, ``offset_trimmed_corners``
+   * - W5
+     - serious
+     - A re-check of the found code and the next one refuses good parts, because the threshold lies between them.
+     - The procedure reads the code one below and the code two above the found one again and refuses unless they decide low and high.
+     - Trim procedure tests with a contradicting stub and with 0.23 mV rms of seeded noise
+   * - W6
+     - serious
+     - The corner offset budget left out the change over the window, and a sample at 4.9 mV summed to 2.23 mV against 2 mV.
+     - Four terms budgeted: fine step 0.4 mV, window 0.3 mV, drift of the trim step and of the untrimmed offset, giving 1.76 mV at the corners.
+     - ``offset_trimmed_corners``
+   * - W7
+     - minor
+     - The plan had the logic clock bias-starved, which would leave the logic unclocked while the bias is off.
+     - The circuit already derives lclk from clk through an RC delay, and the plan follows it.
+     - ``timing`` with the bias off, ``search_whole`` from reset
+   * - W8
+     - minor
+     - The CPU table assumed 40 s per simulated microsecond, and the whole search alone costs about an hour.
+     - The whole-circuit runs stop just after their last decision and run at a 100 ps step limit chosen on the ratio of two configurations' currents. The project tests run beside the sign-off run.
+     - CI wall time and critical path in the README
+   * - W9
+     - minor
+     - Below a few tens of nA the sensor's own feed into rgnd exceeds the rectifier current and sense sits at a floor, so two samples at the floor are ranked by the offset.
+     - The model carries the floor and its accuracy rows start from every configuration. Not built yet.
+     - Accuracy rows at -15 and -18 dBm on the model (listed in ``signoff/pending``)

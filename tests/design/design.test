@@ -16,6 +16,7 @@ set corners {
     rect_mux {slow_cold fast_hot}
     timing {typical slow_cold fast_hot}
     sensor_dc {typical slow_cold fast_hot}
+    settle {typical slow_cold fast_hot}
 }
 start_benches $corners
 
@@ -81,6 +82,18 @@ foreach corner {typical slow_cold fast_hot} {
             [budget trim_sense [figure $figures trim_sense_v] >= 0.05] \
             [budget trim_sense [figure $figures trim_sense_v] <= 0.45]
     } -result {pass pass pass pass pass pass pass pass pass}
+
+    test settle-$corner "tracking capacitor from 0.4 V above and from vss settled in 5 us, $corner" -body {
+        set figures [bench settle $corner]
+        set results {}
+        foreach start {above vss} {
+            foreach current {0p5ua 2ua 150ua} {
+                set held [figure $figures settle_${start}_${current}_mv]
+                lappend results [budget sensor_settle [expr {abs($held)}] <= 0.5]
+            }
+        }
+        lappend results [budget sensor_settle [figure $figures settle_drop_mv] >= 5]
+    } -result {pass pass pass pass pass pass pass}
 }
 
 set failed $::tcltest::numTests(Failed)

@@ -1,18 +1,48 @@
 # Sensor
 
-The output current returns from vss to rgnd through a wide lv NMOS (M1, 400 um by 0.15 um in 40 fingers) with its drain on vss, its source on rgnd and its gate on sense. A loop holds its drain-source voltage at about 16 mV, so M1 stays in weak inversion and sense follows n U_T ln(I) over 2 to 150 uA. The short channel keeps the threshold high enough that sense stays above 0.05 V at fast_hot, and the width keeps it below 0.45 V at slow_cold.
+The output current returns from vss to rgnd through a wide lv NMOS (M1, 350 um by 0.15 um in 35 fingers) with its drain on vss, its source on rgnd and its gate on sense. A loop holds its drain-source voltage near U_T ln 2, so M1 stays in weak inversion and sense follows n U_T ln(I) over 0.5 to 150 uA. The short channel keeps the threshold high enough that sense stays above 0.05 V at fast_hot, and the width keeps it below 0.45 V at slow_cold.
 
-The cell has 13 MOS instances, one over its budget of 12. The thirteenth (M13) parks sense while the bypass is closed, and the reason is under Trim and bypass.
+The loop pulls sense up through a PMOS and down through a class-A mirror of about 30 nA. A slew boost adds a pull-down of 0.6 to 1.3 uA while the pull-up is off, which is the state the loop is in when a tracking hold capacitor connects above sense. A capacitor 0.4 V above sense or at vss then settles within 0.32 mV in its 5 us track window at every corner (see Results).
+
+The cell has 19 MOS instances, seven over its budget of 12. M13 parks sense while the bypass is closed (see Trim and bypass), and M14 to M19 form the slew boost.
 
 ## Loop
 
-A replica diode (M4, four 1 um by 8 um units) and a common-gate NMOS (M6, two units) share their gate. Each is fed from pbias through a half-unit PMOS (M3, M5, 1 um by 8 um). M6's source is rgnd, so the loop settles where M6 carries its feed current, which puts rgnd U_T ln 2 below vss (16 mV at typical). Both bodies are at vss, so M1's drain factor exp(V_DS/U_T) - 1 equals 1 at every temperature and only the gate term carries the current.
+A replica diode (M4, five 1 um by 8 um units) and a common-gate NMOS (M6, two units) share their gate. M3 (1 um by 8 um) feeds the replica with half a bias unit and M5 (1 um by 8.25 um) feeds M6 with about 3% less current. M6's source is rgnd, so the loop settles where M6 carries its feed plus the current of M7, which puts rgnd near U_T ln 2 below vss. Both bodies are at vss, so M1's drain factor exp(V_DS/U_T) - 1 is close to 1 at every temperature and only the gate term carries the current.
 
-The common-gate output (drive) sets the gate of a small PMOS (M8) that pulls sense up, and two unit NMOS mirrors (M9) pull it down. A weak PMOS diode (M7) on drive limits that node's gain, so its pole lies above the crossover set by the sense node (M1's gate, the hold capacitor and M8's output).
+The common-gate output (drive) sets the gate of a small PMOS (M8, 0.5 um by 0.25 um) that pulls sense up, and two unit NMOS mirrors (M9) pull it down. A weak PMOS diode (M7, 0.15 um by 3.5 um) on drive sets that node's gain. It carries a fourteenth to a twenty-fourth of M8's current across the corners, about half the share of the first cut. The smaller share raises the loop gain, and it leaves M5 spare current to lift drive when rgnd returns to vss, which the slew boost needs at fast_hot. The small gates of M7 and M8 keep the pole of drive above the crossover, which now lies at 145 to 290 kHz.
+
+## Slew boost
+
+M14 is a copy of M8 at 0.44 of its size on the same gate, and M15 sinks a fifth of a bias unit from their common node, pull_up_copy. While M8 carries its class-A current, M14 holds pull_up_copy at vdd. When a tracking capacitor above sense connects, M1 is driven far on, rgnd returns to vss, M6 loses up to half its current and drive rises. Once M8's current falls below a quarter to a third of its operating value, M15 pulls pull_up_copy low. M17 then passes the current of M16 into the diode M18, and M19 (five copies of M18) pulls sense down. When sense reaches its operating point, rgnd dips below its regulated level, M8 conducts again, pull_up_copy returns to vdd and M17 turns off.
+
+The pull-down current comes from the hold capacitor. From vdd the boost draws its reference through M16 (65 to 125 nA) only while it acts, and in regulation only M15's current through M14 (3.8 nA at typical). No device of the boost touches rgnd. The sensor's own feed into rgnd, which sets the floor at low current, is M6's current. It fell from 12.9 to 11.0 nA at typical (9.2 to 8.0 nA at slow_cold, 18.2 to 15.6 nA at fast_hot, operating point at 2 uA) because M7 carries less.
+
+M16's gate is on bypass, so the boost is off in trim mode and whenever the bypass is closed. In both cases rgnd equals vss and drive rises to vdd, which would otherwise fire it.
+
+| device | size | reason |
+|---|---|---|
+| M14 | lv PMOS 0.22u/0.25u | 0.44 copy of M8 on drive |
+| M15 | lv NMOS 0.3u/16u, gate nbias | 0.2 of a bias unit (3.8, 2.3 and 5.7 nA), so the boost trips at a quarter to a third of M8's current. This length tracks the unit across the corners, and shorter or narrower ones did not |
+| M16 | lv PMOS 0.15u/40u, gate bypass | limits the boost reference and turns it off with the bypass closed |
+| M17 | lv PMOS 0.15u/0.5u, gate pull_up_copy | switches the reference. At 0.13 um its leakage lifted boost_bias to 30 mV at fast_hot, at 0.5 um to 7 mV |
+| M18 | lv NMOS 0.3u/0.2u, diode | mirror input. The short channel keeps M19's leakage at zero gate voltage to about 2 nA at fast_hot |
+| M19 | lv NMOS 0.3u/0.2u, m=5 | pulls sense down with 0.57, 0.93 and 1.30 uA at slow_cold, typical and fast_hot |
+
+The boost currents are from an operating point with sense forced to 0.6 V at 2 uA (private run on the schematic).
+
+### Choice of the fix
+
+Four ways to settle the capacitor were weighed.
+
+- A class-AB output needs an NMOS gate that rises with drive and rests at a defined level near nbias. drive is referenced to vdd and moves by 0.1 to 0.3 V. A gate coupled to drive through a capacitor and tied to nbias through a pseudo-resistor rests at a level set by leakage for tens of microseconds at slow_cold, and the class-A current depends exponentially on that level. A gate set by M5's spare current mirrored up has only a few nanoamperes to work with at fast_hot and needs a ratio near 100, whose gate cannot move in a microsecond at that current.
+- A second common-gate detector on rgnd was built and failed (see Notes from the design). rgnd moves by only 12 mV at fast_hot, so the detector's current changes by a factor of 1.5, and its feed adds to the current into rgnd.
+- Discharging the capacitor before it tracks needs the sample-and-hold or a clock input in the sensor.
+- M8's current falls by orders of magnitude whenever sense sits above its operating point, at every corner, and the detector compares it with a fraction of the same bias unit that sets M9. This one was taken.
 
 ## Drop
 
-The drop is 16.8 mV at typical and stays between 11.9 and 17.7 mV over 2 to 150 uA at every corner. It is lowest at fast_hot, where the first cut held 14.7 mV with a bias running 96% above typical instead of the present 39%. A 15% pair ranked at 1.016 V instead of 1.00 V moves by about 2%, scaled from up to 5% at a 40 mV drop. A smaller drop was not taken for two reasons. The pair ratio would fall to about 1.5, where the drain-induced shift of M6 (its drain sits near 0.9 V and the replica's at 0.2 V) is a larger part of the offset, and at fast_hot the drop already sags below 12 mV at 2 uA.
+The drop is 18.2 to 18.9 mV at typical, 18.0 to 18.5 mV at slow_cold and 11.7 to 13.1 mV at fast_hot over 2 to 150 uA (U_T ln 2 is 17.9, 16.3 and 20.5 mV). It is lowest at fast_hot, where the replica's gate sits at 40 mV and the replica conducts less than a saturated copy would. A larger drop at fast_hot lowers sense there, and at 0.5 uA sense is only 14 mV above the bottom of the window. A 15% pair ranked at 1.018 V instead of 1.00 V moves by about 2%, scaled from up to 5% at a 40 mV drop.
 
 ## Ports
 
@@ -21,64 +51,101 @@ The drop is 16.8 mV at typical and stays between 11.9 and 17.7 mV over 2 to 150 
 | vdd, vss | supply | |
 | rgnd | inout | rectifier return |
 | sense | output | M1's gate, to the sample-and-hold |
-| bypass | input | high shorts vss to rgnd through M2 (40 um by 0.13 um) |
+| bypass | input | high shorts vss to rgnd through M2 (40 um by 0.13 um) and turns the slew boost off |
 | trim | input | high drives sense to about 0.28 V from a bias-fed diode |
 | nbias, pbias | input | bias bus |
 
 ## Trim and bypass
 
-With trim high, M10 (four unit PMOS mirrors whose source is the trim input itself) feeds sense, and M12 connects the source of the diode-connected M11 (2 um by 0.13 um) to vss. M11 takes the two units that the pull-down leaves, so sense sits at 0.28 V at typical, 0.36 V at slow_cold and 0.19 V at fast_hot. With trim low, M10's source is at vss and its gate at pbias, so it is off with no switch of its own. The trim driver therefore supplies the 80 nA feed in trim mode. The loop's output stage is off in trim mode without a switch either. The logic keeps the bypass closed in trim_test, rgnd then equals vss, the common-gate stage carries half its feed, and drive rises to vdd, which turns M8 off.
+With trim high, M10 (four unit PMOS mirrors whose source is the trim input itself) feeds sense, and M12 connects the source of the diode-connected M11 (2 um by 0.13 um) to vss. M11 takes the two units that the pull-down leaves, so sense sits at 0.28 V at typical, 0.36 V at slow_cold and 0.18 V at fast_hot. With trim low, M10's source is at vss and its gate at pbias, so it is off with no switch of its own. The trim driver therefore supplies the 80 nA feed in trim mode. The loop's output stage is off in trim mode without a switch either. The logic keeps the bypass closed in trim_test, rgnd then equals vss, the common-gate stage carries half its feed, and drive rises to vdd, which turns M8 off. M16 keeps the slew boost off, and M19's leakage (about 2 nA at fast_hot) is small against M10's feed.
 
-M13 connects the diode's source to vss while the bypass is closed, which outside a search is also while the bias is off. Without it sense floats up on M8's leakage, to about 0.65 V at typical, and in that run sense was still 0.15 V above its operating point 12 us after the bypass opened, because only the two-unit pull-down brings it down. With M13, sense waits near vss and the search start settles in 4.6 us at typical. M12 and M13 in parallel cost one instance over the budget. Gating the diode by bypass alone would meet the budget, but trim high with the bypass open would then leave M10's feed with no diode to land on, and sense would rise to vdd.
+M13 connects the diode's source to vss while the bypass is closed, which outside a search is also while the bias is off. Without it sense floats up on M8's leakage, to about 0.65 V at typical, and in that run sense was still 0.15 V above its operating point 12 us after the bypass opened, because only the two-unit pull-down brings it down. With M13, sense waits near vss. M12 and M13 in parallel cost one instance over the budget. Gating the diode by bypass alone would meet the budget, but trim high with the bypass open would then leave M10's feed with no diode to land on, and sense would rise to vdd.
 
 ## Results
+
+All figures are from the schematic with estimated wire loads (20 fF on sense, 50 fF on rgnd, 2 fF on drive and on pull_up_copy), run with `signoff sim signoff/didymorect.toml BENCH --corner CORNER`.
+
+### Settling of a tracking capacitor
+
+The settle bench runs the real bias cell, the sensor and the sampling core (`sample_hold` with the comparator and trim DAC attached, no strobe), with the rectifier modelled as a current sink from rgnd to -1 V with 2 pF on rgnd. Hold capacitor ha starts 0.4 V above the settled sense, or at vss, while clk is high. clk falls at 0.5 us through 200 ohm with a 5 ns edge, ha tracks for 5 us, and the bench reads ha as the rising edge begins. The error is that reading minus the sense of the operating point at the same current. The switch pedestal after the edge is the same for both capacitors and is left out. The bench fails if ha did not start at its precharge, which happens when the operating point falls back to a transient one.
+
+| error at the end of the window | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| from 0.4 V above, 0.5 uA | -0.042 mV | -0.111 mV | -0.075 mV |
+| from 0.4 V above, 2 uA | -0.023 mV | 0.098 mV | -0.064 mV |
+| from 0.4 V above, 150 uA | -0.047 mV | 0.125 mV | -0.318 mV |
+| from vss, 0.5 uA | 0.001 mV | 0.039 mV | -0.009 mV |
+| from vss, 2 uA | 0.004 mV | 0.000 mV | -0.009 mV |
+| from vss, 150 uA | -0.004 mV | -0.008 mV | -0.078 mV |
+| smallest drop at the end of the window | 17.98 mV | 17.83 mV | 10.53 mV |
+| wall time | 21.8 s | 30.7 s | 15.6 s |
+
+The first cut in the same bench stayed 143 to 172 mV high at typical, 186 to 213 mV at slow_cold and 99 to 120 mV at fast_hot from 0.4 V above, with rgnd within 3.5 mV of vss at the end of the window. From vss it ended 0.555 mV low at fast_hot and 150 uA.
+
+### Transfer and loop
 
 sensor_dc runs the real bias cell and models the rectifier as a current sink from rgnd to -1 V with 2 pF on rgnd. sense carries 1 pF for the tracking hold capacitor. The steps are sense at 1.15 times the current minus sense at the current. The settling time is for a 15% step from 2 uA at 5 us, to within 2% of the step. The search start enables the bias from power-down and opens the bypass together at 2 uA, and its settling time runs to within 0.5 mV of the final sense. Trim mode is read with the bypass closed and no output current, as in trim_test.
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| sense at 2 uA | 0.202 V | 0.299 V | 0.111 V |
-| sense at 150 uA | 0.363 V | 0.439 V | 0.294 V |
-| step at 2 uA | 4.92 mV | 4.17 mV | 5.45 mV |
-| step at 150 uA | 6.41 mV | 5.83 mV | 7.48 mV |
-| drop at 2 uA | 16.8 mV | 16.0 mV | 11.9 mV |
-| drop at 150 uA | 17.7 mV | 16.7 mV | 13.6 mV |
-| settling of a 15% step at 2 uA | 2.8 us | 2.5 us | 4.3 us |
-| search start settling at 2 uA | 4.6 us | 4.7 us | 4.0 us |
-| lowest rgnd during the search start | -90 mV | -138 mV | -36 mV |
-| loop supply current at 2 uA | 53.8 nA | 39.2 nA | 73.3 nA |
+| sense at 2 uA | 0.203 V | 0.299 V | 0.117 V |
+| sense at 150 uA | 0.366 V | 0.439 V | 0.304 V |
+| step at 2 uA | 4.93 mV | 4.18 mV | 5.55 mV |
+| step at 150 uA | 6.55 mV | 5.91 mV | 7.83 mV |
+| drop at 2 uA | 18.2 mV | 18.0 mV | 11.7 mV |
+| drop at 150 uA | 18.9 mV | 18.5 mV | 13.1 mV |
+| settling of a 15% step at 2 uA | 1.2 us | 2.2 us | 2.8 us |
+| search start settling at 2 uA | 3.5 us | 4.1 us | 3.1 us |
+| lowest rgnd during the search start | -92 mV | -144 mV | -47 mV |
+| loop supply current at 2 uA | 56.2 nA | 40.4 nA | 80.8 nA |
 | bypass drop at 150 uA | 2.33 mV | 2.78 mV | 2.32 mV |
-| sense in trim mode | 0.276 V | 0.363 V | 0.187 V |
-| wall time | 3.7 s | 4.6 s | 4.8 s |
+| sense in trim mode | 0.276 V | 0.363 V | 0.185 V |
+| wall time | 8.5 s | 7.4 s | 8.0 s |
 
-Below 2 uA the same run gives the following. The log law holds down to 0.5 uA at every corner, and at fast_hot sense reaches 0.060 V at 0.5 uA.
+Below 2 uA the same run gives the following.
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| sense at 1 uA | 0.178 V | 0.279 V | 0.084 V |
-| step at 1 uA | 4.93 mV | 4.18 mV | 5.21 mV |
-| sense at 0.5 uA | 0.153 V | 0.258 V | 0.060 V |
-| step at 0.5 uA | 5.03 mV | 4.21 mV | 4.77 mV |
+| sense at 1 uA | 0.179 V | 0.278 V | 0.090 V |
+| step at 1 uA | 4.96 mV | 4.19 mV | 5.40 mV |
+| sense at 0.5 uA | 0.154 V | 0.257 V | 0.064 V |
+| step at 0.5 uA | 5.02 mV | 4.22 mV | 5.14 mV |
 
 sensor_loop breaks the loop at rgnd with three copies of the cell on one bias. A closed-loop copy gives the operating point. A second copy has rgnd driven at that voltage with the ac source and gives the path to sense with the hold capacitor on it. A third has sense driven and gives the path to rgnd with the rectifier's capacitor, the current sink and the common-gate input on rgnd. The loop gain is minus the product of the two.
 
 | corner | output current | phase margin | unity-gain frequency | dc loop gain | wall time |
 |---|---|---|---|---|---|
-| typical | 2 uA | 78.7 deg | 171 kHz | 35.7 dB | 1.4 s |
-| typical | 150 uA | 81.0 deg | 144 kHz | 35.1 dB | 1.4 s |
-| slow_cold | 2 uA | 75.8 deg | 172 kHz | 38.7 dB | 1.4 s |
-| slow_cold | 150 uA | 79.2 deg | 135 kHz | 37.5 dB | 1.6 s |
-| fast_hot | 2 uA | 87.2 deg | 118 kHz | 22.7 dB | 1.4 s |
-| fast_hot | 150 uA | 85.9 deg | 105 kHz | 29.3 dB | 1.3 s |
+| typical | 2 uA | 69.4 deg | 280 kHz | 38.6 dB | 2.4 s |
+| typical | 150 uA | 74.6 deg | 231 kHz | 37.4 dB | 2.4 s |
+| slow_cold | 2 uA | 62.5 deg | 290 kHz | 41.9 dB | 1.9 s |
+| slow_cold | 150 uA | 69.5 deg | 229 kHz | 40.2 dB | 1.9 s |
+| fast_hot | 2 uA | 83.1 deg | 175 kHz | 25.8 dB | 2.7 s |
+| fast_hot | 150 uA | 84.3 deg | 145 kHz | 29.6 dB | 2.7 s |
 
-The unity-gain frequency at fast_hot fell from about 190 kHz in the first cut to 118 kHz, which follows the lower bias current there. That is why the 15% step settles in 4.3 us at fast_hot, against 2.5 us before.
+The same method at 0.5 uA, outside the bench, gives 65.4 deg at typical, 58.2 deg at slow_cold and 90.1 deg at fast_hot.
+
+The supply bench (bias, timing, sensor and core during a search with 20 uA out of rgnd) gives 0.141 uA at typical, against 0.139 uA for the first cut (78 s of wall time).
+
+### Not run
+
+The trim bench and the whole-circuit benches (search_step, search_whole) were not run with this cell, and of the project tests only the parse, budget, sensor and settle cases of the design test were. The sensor's trim-mode level moved by at most 2.2 mV (fast_hot), and the sampling core is unchanged.
+
+The benches run no mismatch. Private runs with the kit's mismatch models, seeds 1 to 6 at each corner, tracked from 0.4 V above and from vss at 0.5 and 150 uA. Typical held within 0.18 mV. Four of the twelve slow_cold and fast_hot seeds missed 0.5 mV in at least one case, the worst by -2.02 mV (slow_cold, seed 3, 150 uA from above), where the boost carried sense 65 mV below its operating point before it turned off. Seed 3 at fast_hot also missed from vss (-0.53 mV at 150 uA), where its drop is 9.6 to 12.3 mV and the loop is slow without any boost.
 
 ## Notes from the design
 
 - With the common-gate pair at 2 um length, M6's drain near 0.9 V raised its current against the replica's and cancelled the ratio offset. The drop was 4 mV at typical and 0 at fast_hot, where the loop ran sense to the rail. The pair was lengthened to 8 um.
 - With only a current source on drive, the loop had 14 deg of phase margin at 2 uA, because drive's gain of about 100 put its pole below the crossover. The diode M7 fixed it.
-- The loop pulls sense down only with the mirror current. When a hold capacitor 100 mV above sense began to track, sense was still 15 mV high 5 us later at typical with a one-unit pull-down. Halving the replica and common-gate currents paid for a second unit, and in a private run with an ideal switch that joins a precharged 1 pF at 5 us the error after 5 us fell to 0.5 mV at typical.
-- In the first cut the hold mode used a NOR of trim and bypass, an inverter, a parking switch on drive, a switched feed and a switched diode, eleven devices in all. The new cell gets the same levels from M10 to M13.
+- In the first cut the loop pulled sense down only with the mirror current, about 41 mV/us on a tracking 1 pF. A hold capacitor left high by an earlier search was still 99 to 213 mV high at the end of its window, with rgnd at vss and the sensor out of regulation (see Results). The slew boost fixes it.
+- In the first cut the hold mode used a NOR of trim and bypass, an inverter, a parking switch on drive, a switched feed and a switched diode, eleven devices in all. M10 to M13 give the same levels.
 - A version that shorted sense to the replica's gate in trim mode, to use the replica as the diode, latched with sense at 1 V. The common-gate stage's gate then follows sense, so M8 pulls sense up harder the higher it goes.
-- At the search start the current sink pulls rgnd down while M1 is still off. A private run with the same start at 150 uA took rgnd briefly to -0.30 V at typical and -0.39 V at slow_cold, and sense settled within 0.1 mV by 7 us after the enable. A real rectifier loses current as rgnd falls, so the dip should be smaller there.
-- The bias has a zero-current operating point while en is held high, so both benches give nbias and pbias a nodeset and stop with an error if the bias did not start.
+- At the search start the current sink pulls rgnd down while M1 is still off. A private run with the same start at 150 uA took rgnd briefly to -0.30 V at typical and -0.39 V at slow_cold in the first cut. A real rectifier loses current as rgnd falls, so the dip should be smaller there.
+- The bias has a zero-current operating point while en is held high, so the benches give nbias and pbias a nodeset and stop with an error if the bias did not start.
+- A second common-gate detector on rgnd (three units fed with half a bias unit) switching a 16-unit mirror onto sense left the capacitor 30 mV high at typical and 150 uA, and 96 to 118 mV high at fast_hot. Its drain rose at about 1 nA and reached the switch threshold after 2 us, and at fast_hot it never fired, because rgnd moves by only 12 mV there.
+- The M8-copy detector on the first-cut loop missed at fast_hot and 150 uA (-1.05 mV). M7 carried about the share of M6's current that returns to vss with rgnd, so drive rose by only 60 mV and the boost fired about 1 us after the edge. The smaller M7 fixed it, with the replica at five units to restore the drop.
+- A 2 um by 2 um MIM capacitor from sense to drive fired the boost at the clock edge, but the falling sense pulled drive back down through it and released the boost 70 mV early at fast_hot (+27 mV at the end). It was removed.
+- Feeding the boost back onto pull_up_copy as a latch gave the cell a second operating point with the boost on, and the settled sense at typical and 150 uA came out 64 mV away from the transient. It was removed.
+- With M7 at 0.15 um by 4 um and M8 still 1 um by 1 um, the phase margin at slow_cold and 2 uA was 41 deg and the 0.5 uA case rang to 8 mV at the end of the window. Smaller gates on drive (M8 at 0.5 um by 0.5 um) brought it to 54 to 61 deg. The 2 fF wire estimate on drive then took it to 48.5 deg (M7 at 5 um) and the slow_cold 0.5 uA case to -2.5 mV, and M8 at 0.25 um length with M7 at 3.5 um gave 62.5 deg.
+- M19 and M18 at 1 um length let M19 leak 8 to 12 nA at fast_hot with its gate at vss. The leak raised M8's current and the drop, and sense at 0.5 uA fell to 0.045 V. At 0.2 um the leak is about 2 nA.
+- A clamp on drive (a PMOS from drive to vss with its gate on pbias) held drive below the trip point at fast_hot, where drive rests only 30 mV above pbias, and the boost never fired there. It was removed.
+- In the settle bench an operating point that fails falls back to a transient one and drops the hold capacitor's initial condition, which once read as a settled capacitor at slow_cold. The bench raises the iteration limit and checks ha's starting level.
