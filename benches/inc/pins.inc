@@ -3,6 +3,8 @@
 .param t_reset = 0.2u
 .param t_search = 1u
 .param t_clock = 2u
+.param early_clock = 0
+.param t_early_end = 1u
 .param trim_code = 16
 .param trim_test_level = 0
 .param pin_edge = 5n
@@ -11,8 +13,10 @@
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 
-* 100 kHz search clock through the host's driver resistance
-vclk clk_src 0 pulse(0 {vdd} {t_clock} {pin_edge} {pin_edge} {5u - pin_edge} 10u)
+* 100 kHz search clock through the host's driver resistance, after an optional first
+* pulse that ends a warm-up period already under way
+vclk clk_src clk_early pulse(0 {vdd} {t_clock} {pin_edge} {pin_edge} {5u - pin_edge} 10u)
+vclk_early clk_early 0 pulse(0 {vdd * early_clock} 10n {pin_edge} {pin_edge} {t_early_end - 10n - pin_edge} 1)
 rclk clk_src clk 200
 
 * reset pulse, then the search request

@@ -34,13 +34,19 @@ module search_ideal;
 
     // clock and the delayed logic clock
     initial begin
-        real clock_us;
+        real clock_us, early_us, early_end_us;
         sweep = $test$plusargs("sweep");
         // the transistor bench's timing comes from benches/search/search.tcl
         if (!$value$plusargs("clock_us=%f", clock_us))
             $fatal(1, "search_ideal: +clock_us missing");
         t_clock = clock_us * 1us;
-        #(t_clock);
+        if ($value$plusargs("early_us=%f", early_us)) begin
+            if (!$value$plusargs("early_end_us=%f", early_end_us) || early_end_us <= early_us || early_end_us >= clock_us)
+                $fatal(1, "search_ideal: +early_end_us between +early_us and +clock_us missing");
+            #(early_us * 1us) clk = 1'b1;
+            #((early_end_us - early_us) * 1us) clk = 1'b0;
+        end
+        #(t_clock - $realtime);
         forever begin
             clk = 1'b1;
             #5us clk = 1'b0;

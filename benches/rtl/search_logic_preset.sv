@@ -18,8 +18,9 @@ module search_logic_preset (
 
     search_logic logic_core (.*);
 
-    // Place the logic at time 0 where a search stands after its warm-up period: bias on,
-    // bypass open, the starting configuration applied and its sample going into capacitor a.
+    // Place the logic at time 0 in the warm-up period of a search from a settled
+    // configuration: bias on, bypass open, the starting configuration applied. The bench's
+    // first clock edge ends the warm-up, and the starting sample then goes into capacitor a.
     int start_cfg;
     initial begin
         if ($test$plusargs("sweep"))
@@ -27,7 +28,7 @@ module search_logic_preset (
         else if (!$value$plusargs("start_cfg=%d", start_cfg) || start_cfg < 0 || start_cfg > 4)
             $fatal(1, "search_logic_preset: +start_cfg=0..4 or +sweep missing");
         else begin
-            logic_core.state       = logic_core.FIRST;
+            logic_core.state       = logic_core.WARM;
             logic_core.search_seen = 1'b1;
             logic_core.swept       = 1'b1;
             logic_core.sweep       = 1'b0;
@@ -42,7 +43,7 @@ module search_logic_preset (
             logic_core.bias_on     = 1'b1;
             logic_core.bypass      = 1'b0;
             logic_core.busy        = 1'b1;
-            $display("search_logic_preset: warm-up done in configuration %0d", start_cfg);
+            $display("search_logic_preset: warm-up in configuration %0d", start_cfg);
         end
     end
 

@@ -5,6 +5,7 @@ namespace eval search {
     variable period_us 10.0
     variable read_after_us 1.5
     variable window {0.05 0.45}
+    variable early_end_us 1.0
     variable max_step 100p
     variable step_limit 0.15
     variable configurations {0 1 2 3 4}
@@ -270,8 +271,12 @@ proc search::config_currents {prf_dbm} {
 # Configuration in each period from the ideal plant, with the measured currents.
 proc search::ideal_sequence {start currents periods} {
     variable root
+    variable early_end_us
     lassign [timing $start $periods] clock_us reads
     set args [list vvp -n [file join $root build rtl search_ideal] +clock_us=$clock_us]
+    if {$start ne "sweep"} {
+        lappend args +early_us=0.01 +early_end_us=$early_end_us
+    }
     for {set k 0} {$k < $periods} {incr k} {
         lappend args +read${k}_us=[lindex $reads $k]
     }
@@ -297,19 +302,21 @@ proc search::ideal_sequence {start currents periods} {
     return $sequence
 }
 
-# First clock edge and the time at which each period's configuration is read, in us, for
-# both the transistor and the ideal bench. A sweep starts from reset. A climb starts with
-# its warm-up done and its starting configuration tracked until the first edge. Each
+# First regular clock edge and the time at which each period's configuration is read, in
+# us, for both the transistor and the ideal bench. A sweep starts from reset. A climb starts
+# in its warm-up period, which an early clock pulse from 10 ns to early_end_us ends, so that
+# the starting sample tracks for one real window after a real falling edge. Each
 # period after the first edge is read 1.5 us after its edge, once lclk (at most 0.8 us)
 # has applied the configuration, so a run can stop just after its last decision.
 proc search::timing {start periods} {
     variable period_us
     variable read_after_us
+    variable early_end_us
     if {$start eq "sweep"} {
         set clock_us 2.0
         set reads {}
     } else {
-        set clock_us 6.0
+        set clock_us [expr {$early_end_us + $period_us / 2}]
         set reads [list [expr {$clock_us - 1.0}]]
     }
     for {set k 0} {[llength $reads] < $periods} {incr k} {
@@ -323,6 +330,7 @@ proc search::whole_deck {start prf_dbm periods trim_code {holds {}}} {
     variable root
     variable period_us
     variable max_step
+    variable early_end_us
     lassign [timing $start $periods] clock_us reads
     if {$start eq "sweep"} {
         set logic [file join $root build rtl search_logic]
@@ -333,7 +341,7 @@ proc search::whole_deck {start prf_dbm periods trim_code {holds {}}} {
         set logic [file join $root build rtl search_logic_preset]
         set sim_args "\"$logic\" \"+start_cfg=$start\""
         set start_cfg $start
-        set pins ".param t_reset=1 t_search=10n t_clock=${clock_us}u\n"
+        set pins ".param t_reset=1 t_search=10n t_clock=${clock_us}u early_clock=1 t_early_end=${early_end_us}u\n"
     }
     set rect_start [read_file [file join $root benches inc rect_start.inc]]
     set rect_start [string map {v(xrect. v(xdut.xrect.} $rect_start]
