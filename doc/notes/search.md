@@ -30,3 +30,21 @@ The start and probe periods must match the ideal search. The decision must match
 ## Simulation settings and cost
 
 Trapezoidal integration with a 100 ps step limit, chosen on the ratio of neighbouring configurations' currents (`integration.md`). The rectifier runs that give the true currents use 50 ps. The whole circuit has 163 MOS instances: 60 in the rectifier, 5 in the clamp, 8 in the bias, 13 in the sensor, 16 in the timing cell, 45 in the sampling core and 16 in the kit inverters that drive the logic's outputs into the analog blocks. It costs 5.5 to 8 ms of CPU per time point, depending on the load of the machine.
+
+## Results
+
+Runs of `signoff sim signoff/didymorect.toml BENCH` on the schematics, one corner and power at a time, outside CI. The search_whole run used the first-cut sensor and core with the one-threshold bridge (commit 81d80a8). The search_step runs used the sensor with its slew boost, the first-cut core, the worst hold start and the early clock pulse (commit cfba7b1).
+
+| bench | corner | power | pair and ratio | whole circuit | ideal | result | wall time |
+|---|---|---|---|---|---|---|---|
+| search_whole | typical | -10 dBm | | 0 0 1 2 3 4 4 | 0 0 1 2 3 4 4 | 100% delivered | 71 min |
+| search_step, from_upper | typical | -15 dBm | 0 and 1, 1.670 | 1 0 2 | 1 0 2 | correct | 27 min |
+| search_step, from_lower | typical | -15 dBm | | 0 1 2 | 0 1 2 | correct | |
+| search_step, from_upper | slow_cold | -15 dBm | 2 and 3, 1.306 | 3 2 1 | 3 2 1 | correct | 27 min |
+| search_step, from_lower | slow_cold | -15 dBm | | 2 1 0 | 2 1 3 | not judged (pair 2 and 1 under 15%) | |
+| search_step, from_upper | fast_hot | -15 dBm | 1 and 2, 1.218 | | | correct, 2 decisions judged | 31 min |
+| search_step, both | typical | -5 dBm | 2 and 3, 1.283 | 3 2 4 and 2 1 3 | 3 2 4 and 2 1 3 | correct | 41 min |
+| search_step, both | slow_cold | -5 dBm | 2 and 3, 1.280 | 3 2 4 and 2 1 3 | 3 2 4 and 2 1 3 | correct | 41 min |
+| search_step, both | fast_hot | -5 dBm | 2 and 3, 1.283 | 3 2 4 and 2 1 3 | 3 2 4 and 2 1 3 | correct | 41 min |
+
+The wall times include the rectifier runs and were taken with 5 to 14 other simulations on the machine's 8 cores. Before the early clock pulse, the slow_cold -15 dBm run from_upper decided wrongly (3 2 4 against 3 2 1): the starting capacitor began at 0.45 V with no falling clock edge to boost its switch and still held 0.439 V at the first edge, with sense at 0.271 V.
