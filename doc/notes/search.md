@@ -42,7 +42,7 @@ Runs of `signoff sim signoff/didymorect.toml BENCH` on the schematics, one corne
 | search_step, from_lower | typical | -15 dBm | | 0 1 2 | 0 1 2 | correct | |
 | search_step, from_upper | slow_cold | -15 dBm | 2 and 3, 1.306 | 3 2 1 | 3 2 1 | correct | 27 min |
 | search_step, from_lower | slow_cold | -15 dBm | | 2 1 0 | 2 1 3 | not judged (pair 2 and 1 under 15%) | |
-| search_step, from_upper | fast_hot | -15 dBm | 1 and 2, 1.218 | | | correct, 2 decisions judged | 31 min |
+| search_step, both | fast_hot | -15 dBm | 1 and 2, 1.218 | 2 1 3 and 1 0 2 | 2 1 3 and 1 0 2 | correct | 31 min |
 | search_step, both | typical | -5 dBm | 2 and 3, 1.283 | 3 2 4 and 2 1 3 | 3 2 4 and 2 1 3 | correct | 41 min |
 | search_step, both | slow_cold | -5 dBm | 2 and 3, 1.280 | 3 2 4 and 2 1 3 | 3 2 4 and 2 1 3 | correct | 41 min |
 | search_step, both | fast_hot | -5 dBm | 2 and 3, 1.283 | 3 2 4 and 2 1 3 | 3 2 4 and 2 1 3 | correct | 41 min |
