@@ -7,6 +7,7 @@ namespace eval search {
     variable window {0.05 0.45}
     variable early_end_us 1.0
     variable max_step 100p
+    variable sweep_step 120p
     variable step_limit 0.15
     variable configurations {0 1 2 3 4}
     variable stages {12 6 4 3 2}
@@ -330,6 +331,7 @@ proc search::whole_deck {start prf_dbm periods trim_code {holds {}}} {
     variable root
     variable period_us
     variable max_step
+    variable sweep_step
     variable early_end_us
     lassign [timing $start $periods] clock_us reads
     if {$start eq "sweep"} {
@@ -368,7 +370,9 @@ proc search::whole_deck {start prf_dbm periods trim_code {holds {}}} {
     append deck ".options xtrtol=7 klu\n"
     append deck ".control\n"
     append deck "save v(cfg0) v(cfg1) v(cfg2) v(busy) v(decision) v(xdut.sense) v(xdut.xcore.ha) v(xdut.xcore.hb)\n"
-    append deck "tran $max_step ${stop}u 0 $max_step\n"
+    # The sweep from reset ranks neighbours at least 20% apart and may take the coarser step.
+    set step [expr {$start eq "sweep" ? $sweep_step : $max_step}]
+    append deck "tran $step ${stop}u 0 $step\n"
 
     # held samples just before each clock edge, for the log
     for {set edge $clock_us} {$edge < $stop} {set edge [expr {$edge + $period_us}]} {

@@ -56,7 +56,8 @@ The step limit is therefore the lever. It was judged on the rectifier alone (rec
 |---|---|---|---|---|---|---|
 | 50 ps | 6.097 uA | 11.399 uA | 15.767 uA | 19.238 uA | 23.665 uA | 1.869, 1.383, 1.220, 1.230 |
 | 100 ps | 5.844 uA | 10.901 uA | 15.049 uA | 18.323 uA | 22.424 uA | 1.865, 1.381, 1.218, 1.224 |
+| 120 ps | 5.614 uA | 10.429 uA | 14.326 uA | 17.340 uA | 20.899 uA | 1.858, 1.374, 1.210, 1.205 |
 | 150 ps | 5.378 uA | 9.960 uA | 13.598 uA | 15.148 uA | 17.317 uA | 1.852, 1.365, 1.114, 1.143 |
 | 200 ps | 5.362 uA | 9.941 uA | 13.561 uA | 14.362 uA | 15.903 uA | 1.854, 1.366, 1.076, 1.107 |
 
-At 100 ps every current is 4 to 5% low and every ratio stays within 0.5% of the 50 ps one. At 150 ps the currents of the low stage counts fall by up to 27% and the ratio of configurations 3 and 2 shrinks from 1.22 to 1.11, which would turn a pair above the 15% limit into one below it. The whole-circuit runs use 100 ps, and the rectifier runs that give the true currents keep 50 ps. At the measured 8 ms per point under load, a whole search from reset (63.6 us, 636,000 points) takes about 85 minutes of CPU, and about 58 minutes at the 5.5 ms of a lightly loaded machine.
+At 100 ps every current is 4 to 5% low and every ratio stays within 0.5% of the 50 ps one. At 150 ps the currents of the low stage counts fall by up to 27% and the ratio of configurations 3 and 2 shrinks from 1.22 to 1.11, which would turn a pair above the 15% limit into one below it. The search_step runs, which must rank pairs just above 15%, use 100 ps. The whole search from reset at -10 dBm at typical ranks neighbours that differ by at least 22%, where the 2.0% that 120 ps takes off the closest ratio cannot turn a decision, so it runs at 120 ps to shorten the critical path of a CI run by a sixth. The rectifier runs that give the true currents keep 50 ps. At the measured 8 ms per point under load, a whole search from reset (63.6 us, 636,000 points) takes about 85 minutes of CPU, and about 58 minutes at the 5.5 ms of a lightly loaded machine.
