@@ -11,12 +11,19 @@ from trim import CODES, TrimError, majority, trim
 CASES = Path(__file__).parent / "cases"
 
 
+# Trim DAC level of each code in mV, the offset that the code adds, so that the comparator decides high when
+# inp - inn + level > 0. Typed in from the comparator bench at typical on the schematic (level_00 to level_31,
+# 0.28 V common mode, no mismatch; the table in doc/notes/core.md): fine steps of about 0.35 mV from code 1 to
+# code 30 and one coarse step at each end.
+LEVELS_MV = [
+    -36.17, -5.08, -4.73, -4.38, -4.03, -3.67, -3.32, -2.97, -2.62, -2.27, -1.92, -1.56, -1.22, -0.86, -0.51, -0.15,
+    0.19, 0.54, 0.89, 1.24, 1.59, 1.95, 2.30, 2.65, 3.00, 3.35, 3.70, 4.05, 4.41, 4.76, 5.11, 36.20,
+]
+
+
 def level_mv(code):
-    """Trim DAC level of the plan: 0.5 mV steps out to 4.75 mV, then 2.6 mV steps."""
-    k = code - (CODES - 1) / 2
-    if abs(k) <= 9.5:
-        return 0.5 * k
-    return (1 if k > 0 else -1) * (4.75 + 2.6 * (abs(k) - 9.5))
+    """Trim DAC level of the cell at typical."""
+    return LEVELS_MV[code]
 
 
 class StubComparator:
@@ -62,14 +69,14 @@ def read_cases():
         return [(float(row["offset_mv"]), row["flipped"] == "1", int(row["code"])) for row in csv.DictReader(handle)]
 
 
-def test_levels_match_plan():
+def test_levels_are_the_cells():
     print("checking the stub's level table")
-    assert level_mv(16) == pytest.approx(0.25)
-    assert level_mv(15) == pytest.approx(-0.25)
-    assert level_mv(25) == pytest.approx(4.75)
-    assert level_mv(31) == pytest.approx(20.35)
-    assert level_mv(0) == pytest.approx(-20.35)
+    assert len(LEVELS_MV) == CODES
+    assert level_mv(15) < 0 < level_mv(16)
+    assert level_mv(1) < -4.5 and level_mv(30) > 4.5
+    assert level_mv(0) < -20 and level_mv(31) > 20
     assert all(level_mv(code + 1) > level_mv(code) for code in range(CODES - 1))
+    assert max(level_mv(code + 1) - level_mv(code) for code in range(1, CODES - 2)) <= 0.4
 
 
 @pytest.mark.parametrize("offset_mv,flipped,code", read_cases())
@@ -81,15 +88,15 @@ def test_known_offsets(offset_mv, flipped, code):
     residual = level_mv(result.code) + offset_mv
     assert residual <= 0
     if abs(offset_mv) < 4.5:
-        assert residual > -0.5
+        assert residual > -0.4
 
 
 def test_both_signs_move_the_code_apart():
     print("trimming +2 mV and -2 mV stubs")
     plus = trim(StubComparator(2.0), strobes=3, report=quiet).code
     minus = trim(StubComparator(-2.0), strobes=3, report=quiet).code
-    assert plus == 11
-    assert minus == 19
+    assert plus == 9
+    assert minus == 21
 
 
 def test_comparator_noise_refuses_few_parts():
@@ -137,7 +144,7 @@ def test_checks_read_one_below_and_two_above():
 
 def test_checks_stay_inside_the_codes():
     print("trimming offsets at both ends of the range")
-    for offset, expected in ((19.0, 0), (-19.0, 30)):
+    for offset, expected in ((30.0, 0), (-30.0, 30)):
         result = trim(StubComparator(offset), strobes=3, report=quiet)
         checked = [code for code, _, _ in result.trials[-2:]]
         assert result.code == expected
@@ -154,9 +161,9 @@ def test_run_count():
 def test_offset_outside_range_fails():
     print("trimming a stub beyond the range")
     with pytest.raises(TrimError, match="outside the trim range"):
-        trim(StubComparator(25.0), strobes=3, report=quiet)
+        trim(StubComparator(40.0), strobes=3, report=quiet)
     with pytest.raises(TrimError, match="outside the trim range"):
-        trim(StubComparator(-25.0, flipped=True), strobes=3, report=quiet)
+        trim(StubComparator(-40.0, flipped=True), strobes=3, report=quiet)
 
 
 @pytest.mark.parametrize("result", [

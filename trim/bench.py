@@ -59,6 +59,10 @@ rboth both_source both 1k
 {trim_pins}
 xcore vdd vss sense clk phase both strobe trim0 trim1 trim2 trim3 trim4 nbias pbias decision core
 cdecision decision 0 20f
+
+* The comparator resolves tens of microvolts of input into under a millivolt on its integration nodes, and the
+* default truncation error moved a residual by 0.5 mV. A tighter reltol did as well but lost an operating point.
+.option trtol=1
 .end
 """
 
@@ -88,6 +92,7 @@ class Session:
         self.fresh = []
         self.exited = None
         self.runs = 0
+        self.fallbacks = 0
         self.library = ctypes.CDLL("libngspice.so")
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
         self._output = OUTPUT(self._on_output)
@@ -135,18 +140,35 @@ class Session:
             if "too small" not in str(error):
                 raise
             print(f"trim: run {self.runs} stopped with a timestep too small, retried with a 0.5 ns step", flush=True)
-            self.command(f"tran 0.5n {stop_us}u")
+            try:
+                self.command(f"tran 0.5n {stop_us}u")
+            except SimulationError as again:
+                # The operating point of this core needs ngspice's transient start when gmin and source
+                # stepping fail, and at trtol=1 that start can stop too. Run it once more at the default
+                # truncation tolerance, and say so.
+                if "Transient op failed" not in str(again):
+                    raise
+                print(f"trim: run {self.runs} lost its operating point at trtol=1, run at the default trtol", flush=True)
+                self.fallbacks += 1
+                self.command("option trtol=7")
+                try:
+                    self.command(f"tran 1n {stop_us}u")
+                finally:
+                    self.command("option trtol=1")
         time = self.vector("time")
         if time[-1] < stop_us * 1e-6 * 0.999:
             raise SimulationError(f"the transient stopped at {time[-1]:.3g} s of {stop_us} us")
         return time
 
-    def maximum(self, time, name, start_us, stop_us):
+    def values_between(self, time, name, start_us, stop_us):
         values = self.vector(name)
         window = [value for moment, value in zip(time, values) if start_us * 1e-6 <= moment <= stop_us * 1e-6]
         if not window:
             raise SimulationError(f"{name} has no samples from {start_us} to {stop_us} us")
-        return max(window)
+        return window
+
+    def minimum(self, time, name, start_us, stop_us):
+        return min(self.values_between(time, name, start_us, stop_us))
 
     def sample(self, time, name, at_us):
         values = self.vector(name)
@@ -206,10 +228,11 @@ class Bench:
         if self.session.sample(time, "strobe", at_us) > 0.2 * self.supply:
             raise TrimError(f"{name} at {at_us} us is read during the strobe")
 
-        # check that this strobe regenerated, so that the decision is not an old one
+        # Check that this strobe regenerated, so that the decision is not an old one. Both latch outputs are
+        # precharged to vdd between strobes, and a decision pulls one of them to vss.
         start = at_us - 0.45
-        regenerated = max(self.session.maximum(time, f"xcore.xcomparator.{node}", start, at_us) for node in ("outp", "outn"))
-        if regenerated < 0.5 * self.supply:
+        lowest = min(self.session.minimum(time, f"xcore.xcomparator.{node}", start, at_us) for node in ("outp", "outn"))
+        if lowest > 0.5 * self.supply:
             raise TrimError(f"{name} at {at_us} us: the strobe did not regenerate, the output latch kept its old state")
         return self.level(self.session.sample(time, "decision", at_us), name)
 
@@ -312,6 +335,7 @@ def main():
     print(f"untrimmed_mv = {untrimmed * 1e3:.4f}")
     print(f"residual_mv = {worst * 1e3:.4f}")
     print(f"runs = {session.runs}")
+    print(f"trtol_fallbacks = {session.fallbacks}")
 
 
 if __name__ == "__main__":

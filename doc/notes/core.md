@@ -1,6 +1,6 @@
 # Sampling core
 
-The sampling core holds two samples of `sense` on 1 pF capacitors and compares them with a strobed, flipped StrongARM latch whose offset is set by a 5-bit capacitive trim DAC. The assembly is `spice/core.spice`. It instances `sample_hold`, `comparator` and `trim_dac` and adds estimated wire loads (kit `cparasitic`, 15 fF on each hold node and 2 fF on each integration node).
+The sampling core holds two samples of `sense` on 1 pF capacitors and compares them with a strobed comparator whose offset is set by a 5-bit segmented capacitive trim DAC on its integration nodes. The assembly is `spice/core.spice`. It instances `sample_hold`, `comparator` and `trim_dac` and adds estimated wire loads (kit `cparasitic`, 15 fF on each hold node and 2 fF on each integration node).
 
 | core port | direction | function |
 |---|---|---|
@@ -15,9 +15,11 @@ The sampling core holds two samples of `sense` on 1 pF capacitors and compares t
 | cell | MOS instances |
 |---|---|
 | sample_hold | 14 |
-| comparator | 24 |
-| trim_dac | 7 |
-| core | 45 |
+| comparator | 33 |
+| trim_dac | 34 |
+| core | 81 |
+
+The first cut had 45 instances in the core. The 36 added instances cost about 1 ms of CPU per time point in the whole-circuit runs (about 30 us per instance), roughly a fifth more than the first cut's 163 instances. Of them, 22 are the trim DAC's decoder (five inverters, two end-code chains of five and their two leakers), which are static but are evaluated at every time point.
 
 ## Sample and hold
 
@@ -41,63 +43,114 @@ The whole cell draws 7.0 nA from vdd at 100 kHz (typical, 20 us transient, phase
 
 ## Comparator
 
-The strobe is inverted to `enable_n`. While the strobe is low, `enable_n` holds the tail, both integration nodes and both latch outputs at vss. While it is high, the tail switch MT connects the tail to vdd, the input pair charges `intp` and `intn`, and once an integration node passes the threshold of M3 or M4 the latch pair regenerates. The winning output goes to vdd and the other to vss. A NOR latch on `outp` and `outn` keeps `decision` until the next strobe, because both outputs sit at vss between strobes.
+The comparator integrates the input difference onto two capacitive nodes and then resolves it in a separate latch. While the strobe is low, `enable_n` holds the tail and both integration nodes (`intp`, `intn`) at vss, and four PMOS devices precharge both latch outputs (`outp`, `outn`) and the latch sources (`xp`, `xn`) to vdd. When the strobe rises, the tail switch MT connects the PMOS input pair to vdd and the pair charges `intp` and `intn`. The lower input draws more current, so its node rises faster. MA and MB are long lv NMOS devices with their gates on the integration nodes. Once the nodes reach their threshold, near 0.3 V, they start to discharge the latch through M5 and M6, the latch regenerates, and one output falls to vss. The NAND of the two outputs (`decided`) then opens MT2 in series with the tail, so the pair stops charging the integration nodes and its own channel. Two minimum inverters copy the outputs to a set-reset latch with NMOS set devices and weak PMOS pull-ups, which keeps `decision` until the next strobe.
 
-The architecture asked for a tail current mirrored from pbias. A mirrored tail of 0.8 uA left the tail node at the input plus one source-gate voltage while the latch drew current, so the outputs stalled near 0.37 V. The charge per decision of this latch is set by its node capacitances and not by the tail current, so MT is a switch. It is kept narrow and long (0.15u/1u) to limit the tail current, which keeps the input pair near moderate inversion and gives the integration enough gain that the latch loads and the decision latch do not set the offset. A 2u/0.13u tail switch gave a systematic offset of 13.5 mV and 13 mV of hysteresis from the unequal loads of the decision latch. pbias is not used by the comparator.
-
-The tail reset M11 matters for the hold row. With the tail left floating between strobes it decayed from about 1 V to 0.3 V over microseconds and dragged the held voltage through the gate capacitance of the input pair (0.65 mV over 20 us at 0.45 V, typical at 70 C).
+The input pair stays saturated until the latch trips at every common mode from 0.05 to 0.45 V, because the trip voltage (the threshold of a 4 um long NMOS) lies below the tail voltage minus a saturation voltage even with the inputs at 0.05 V. The pair runs near weak inversion, so its current-to-transconductance ratio and the integration gain hardly move over the sense window. The offsets of the latch devices are divided by that gain, about 8 at typical.
 
 | device | size | reason |
 |---|---|---|
-| M1a, M1b, M2a, M2b | lv PMOS 3u/2u each, body to vdd | 12 um2 per side for the offset sigma, separate instances for a common-centroid layout |
-| MT | lv PMOS 0.15u/1u | tail switch, limits the tail current |
-| M3, M4 | lv PMOS 1u/0.5u, body to vdd | 0.5 um2 for the latch offset, body effect raises the regeneration threshold |
-| M5, M6 | lv NMOS 1u/0.5u | 0.5 um2 for the latch offset |
-| M7 to M11 | lv NMOS 0.3u/0.13u | resets |
-| MPs, MNs | minimum lv | strobe inverter |
-| NOR latch | minimum lv | decision latch |
+| MPs, MNs | lv PMOS 0.5u/0.13u, lv NMOS 0.3u/0.13u | strobe inverter, minimum |
+| MT | lv PMOS 0.15u/2u | limits the integration current, so the pair runs near weak inversion and the trim step stays at 0.36 mV; the slowest decision is 48 ns at slow_cold |
+| MT2 | lv PMOS 0.5u/0.13u | opens the tail once decided, so that the tail does not rise to vdd and charge the pair's channel |
+| MDp1, MDp2, MDn1, MDn2 | lv minimum | NAND of `outp` and `outn` for MT2 |
+| M1, M2 | lv PMOS 10u/2u in 2 fingers, body to vdd | 20 um2 per side for the offset sigma; the width is held to 10 um because gate-edge tunnelling to the reset tail grows with width and droops the held voltage |
+| M11 | lv NMOS 0.3u/0.13u | tail reset, so the tail does not drift between strobes and drag the held voltages |
+| M7, M8 | lv NMOS 0.3u/0.13u | integration node resets, minimum load |
+| MA, MB | lv NMOS 1.5u/4u | long channel for a trip near 0.3 V; 6 um2 for their offset; their gate capacitance is part of the integration capacitance that sets the trim step |
+| M5, M6 | lv NMOS 2u/0.5u | 1 um2 for the latch offset |
+| M3, M4 | lv PMOS 1u/0.3u | 0.3 um2 for the latch offset |
+| M9, M10, M12, M13 | lv PMOS 0.3u/0.13u | precharge of the outputs and latch sources, minimum |
+| MBpp, MBpn, MBnp, MBnn | lv minimum | output buffers, so that the decision latch's state does not load `outp` and `outn` |
+| MSr, MSs | lv NMOS 0.3u/0.13u | set devices, twice the latch pull-down |
+| MQp, MHp | lv PMOS 0.15u/1u | weak pull-ups of the decision latch |
+| MQn, MHn | lv NMOS 0.15u/0.13u | decision latch pull-downs, minimum |
 
-Kit mismatch gives 2.2 mV um for the lv PMOS threshold and 3.9 mV um for the lv NMOS. On twelve typical samples with a 4u/2u input pair the comparator alone showed an offset sigma of 0.85 mV. The 3u/2u pair was chosen for the charge per decision and the trim samples give its offsets.
+Kit mismatch gives 2.2 mV um for the lv PMOS threshold and 3.9 mV um for the lv NMOS, so the input pair alone accounts for about 0.70 mV of offset sigma and MA and MB for about 2.3 mV before the integration gain. Every lv device sees at most vdd across its oxide.
 
 ## Trim DAC
 
-Every element is an lv NMOS whose gate sits on an integration node and whose source and drain are tied together. Bit i puts 3 x 2^i unit devices (0.15u/0.13u) on `intn` with their channel terminals on `trim_i`. A unit adds capacitance once `intn` is one threshold above its channel terminal, so a low bit loads `intn` and a high bit does not. Two ballast groups on `intp` (48 units with the terminals on vdd, 45 on vss) balance the load near code 16. The level rises with the code and the search sees the normal polarity. The devices of a bit are copies of one device, so the levels are monotonic by construction and no decoder is needed.
+The trim DAC loads the integration nodes. A unit is an lv NMOS whose source and drain are tied to an integration node. With its gate at vdd its channel is inverted over the whole integration (the node stays below 0.6 V), and with its gate at vss only its overlap and junction remain. Extra capacitance on a node slows its rise, which shifts the offset by about n U_T times the relative change. The level therefore rises with capacitance on `intp` and falls with capacitance on `intn`.
 
-A gate-switched unit with its channel on the integration node moves the offset by about 3 mV, too much for a fine step, which is why the channel side is switched instead.
+The fine segment moves units between the two nodes. Bit i switches 2^i units on `intp` from `trim<i>` and 2^i units on `intn` from its complement, so the sum of the two loads does not depend on the code and the steps stay uniform. The unit (0.15u by 0.13u) moves the level by about 0.18 mV on one node, 0.36 mV per code. Code 16 sits half a step above code 15, so the fine segment runs from code 1 to code 30, 14.5 steps each side of zero.
 
-Levels measured with `comparator` and `trim_dac` alone (100 ns strobe, 0.25 V common mode, typical, no mismatch). The level is the offset the code adds, so the decision is high when ha minus hb plus the level is above zero.
+The coarse segment is one large unit on each node (1.5u by 1.8u), off at every code but one. Five series PMOS on the complements of the bits pull the gate of MCp (on `intp`) to vdd at code 31, and five series PMOS on the bits pull the gate of MCn (on `intn`) to vdd at code 0. A 20 um long NMOS with its gate at vdd pulls each gate to vss otherwise. It draws about 1 uA at its end code only, and it discharges the coarse gate within about 50 ns when the code leaves 0 or 31. The levels are monotonic by construction, because the fine units are copies of one unit and the coarse units only act at the end codes.
+
+| device | size | reason |
+|---|---|---|
+| MPi0 to MPi4, MNi0 to MNi4 | lv minimum | complements of the trim bits |
+| MUp0 to MUp4, MUn0 to MUn4 | lv NMOS 0.15u/0.13u units, 2^i fingers | fine units; the minimum length gives the 0.36 mV step |
+| MCp, MCn | lv NMOS 1.5u/1.8u | coarse units, 2.7 um2 so that the end codes pass 20 mV at every corner |
+| MCh4 to MCh0, MCl4 to MCl0 | lv PMOS minimum | end-code detectors for codes 31 and 0 |
+| MLh, MLl | lv NMOS 0.15u/20u | pull the coarse gates to vss, about 1 uA only at the end code |
+
+Levels at typical (comparator bench at typical, schematic, 0.28 V common mode, no mismatch). The level is the offset the code adds, so the decision is high when inp minus inn plus the level is above zero.
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| level (mV) | -4.94 | -4.63 | -4.32 | -4.03 | -3.74 | -3.41 | -3.12 | -2.83 | -2.50 | -2.21 | -1.89 | -1.57 | -1.27 | -0.95 | -0.63 | -0.31 |
+| level (mV) | -36.17 | -5.08 | -4.73 | -4.38 | -4.03 | -3.67 | -3.32 | -2.97 | -2.62 | -2.27 | -1.92 | -1.56 | -1.22 | -0.86 | -0.51 | -0.15 |
 
 | code | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 | 31 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| level (mV) | 0.00 | 0.31 | 0.64 | 0.97 | 1.30 | 1.63 | 1.95 | 2.29 | 2.62 | 2.94 | 3.30 | 3.62 | 3.97 | 4.32 | 4.64 | 5.00 |
-
-The steps are 0.29 to 0.35 mV and the range is -4.9 to +5.0 mV. The range does not reach the 20 mV of the plan. Adding units does not widen it much, because the units load the node they trim (six units per step reached only 5.7 mV).
+| level (mV) | 0.19 | 0.54 | 0.89 | 1.24 | 1.59 | 1.95 | 2.30 | 2.65 | 3.00 | 3.35 | 3.70 | 4.05 | 4.41 | 4.76 | 5.11 | 36.20 |
 
 ## Results
 
-`benches/comparator.sp` holds each input on 1 pF, opens the sources 15 ns before a single 100 ns strobe and reads the decision after it. It checks that one latch output passed 80% of the supply during the strobe. It decides for +1, -1, +0.3 and -0.3 mV at common modes of 0.05, 0.25 and 0.45 V, prints the differential change of the held inputs across the strobe and its reset as the kickback and the charge drawn from vdd over the strobe and its reset at 0.25 V and +1 mV, and bisects the offset at 0.25 V and the code in `trim_code` (16).
+`benches/comparator.sp` holds each input on 1 pF, opens the sources 5 ns before a single 100 ns strobe and reads the decision after it. Every run checks that one precharged output fell below 20% of the supply within the strobe. The bench decides for +1, -1, +0.3 and -0.3 mV at common modes of 0.05, 0.25 and 0.45 V and prints the slowest regeneration (from the strobe edge to an output crossing half the supply), the differential change of the held inputs across the strobe and its reset as the kickback, the charge drawn from vdd over the strobe and its reset at 0.25 V and +1 mV, and the bisected offset at 0.25 V and code 16. It then finds the level of every code at 0.28 V, the trim-mode common mode. Code 16 is bisected over 90 mV, and every other code is bisected first in a 0.16 mV bracket around its neighbour's level plus the last step, then next to its neighbour, then over the whole range, so that a missed guess costs runs but never gives a wrong level. The bench prints `level_00` to `level_31`, the largest step between codes 1 and 30, the fine range (level 30 and minus level 1), the coarse range (level 31 and minus level 0) and a monotonic flag. It quits with an error when a measure does not run, a run does not regenerate, a decision sits at mid-rail or a level lies beyond 45 mV. It runs with `reltol=1e-4`, because at the default tolerance the level steps carried several tens of microvolts of noise at fast_hot. The integration nodes carry the core's 2 fF wire loads, so the levels are those of the assembled core.
 
-| figure | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| comparator.wrong_decisions (of 12) | 0 | 0 | 0 |
-| comparator.kickback_uv (worst) | 1.0 | -23.2 | -1.7 |
-| comparator.charge_fc | 260 | 191 | 391 |
-| comparator.offset_mv | 0.09 | 0.04 | 0.13 |
-| wall time | 11 s | 8 s | 8 s |
+The last two columns run the bench at the process corner with 27 C and 1.2 V (`--at temp=27 --at vdd=1.2`), which is where the trim is made.
 
-The slow_cold kickback of 23 uV appears at 0.05 V when the decision is high. At typical the charge per decision is 260 fC, above the 200 fC that 20 nA at 100 kHz allows. The input pair's channel charge is most of it, and the trim DAC load adds about 45 fC.
+| figure | typical | slow_cold | fast_hot | ss, 27 C, 1.2 V | ff, 27 C, 1.2 V |
+|---|---|---|---|---|---|
+| comparator.wrong_decisions (of 12) | 0 | 0 | 0 | 0 | 0 |
+| comparator.regeneration_ns (slowest) | 31.9 | 48.0 | 25.8 | 37.1 | 27.8 |
+| comparator.kickback_uv (worst) | 0.05 | 0.03 | 0.10 | -0.02 | 0.10 |
+| comparator.charge_fc | 189 | 136 | 326 | 162 | 239 |
+| comparator.offset_mv (code 16) | 0.18 | 0.16 | 0.21 | 0.18 | 0.21 |
+| comparator.fine_step_max_mv | 0.355 | 0.289 | 0.393 | 0.335 | 0.368 |
+| comparator.fine_range_negative_mv | 5.08 | 4.14 | 5.63 | 4.79 | 5.24 |
+| comparator.fine_range_positive_mv | 5.11 | 4.15 | 5.68 | 4.82 | 5.28 |
+| comparator.coarse_range_negative_mv | 36.2 | 30.7 | 38.7 | 34.8 | 36.7 |
+| comparator.coarse_range_positive_mv | 36.2 | 30.7 | 38.7 | 34.8 | 36.8 |
+| comparator.monotonic | 1 | 1 | 1 | 1 | 1 |
+| comparator.level_runs | 179 | 186 | 179 | 179 | 179 |
+| wall time | 167 s | 166 s | 168 s | 148 s | 164 s |
+
+The offset at code 16 is half a fine step by design. The decisions at plus and minus 0.3 mV still come out right, but a larger step would turn them. The charge per decision stays below the 500 fC that 50 nA at 100 kHz allows, and 189 fC at typical is 19 nA.
+
+The fine range at slow_cold (0 C, 1.08 V) is 4.14 mV, short of 4.5 mV. The step follows n U_T, the pair's current and the unit's inverted charge, and between slow_cold and fast_hot these move it by a factor of 1.37 (0.286 mV average step against 0.393 mV largest step), while 14.5 steps of at most 0.4 mV allow a factor of 1.29 at most. Temperature alone gives 1.16 of it. The trim is made at 27 C and 1.2 V, where both ranges hold at every process corner (4.79 mV and 0.368 mV in the last two columns), and the corner residual then carries the drift of the correction that the offset budget holds.
+
+Mismatch was run with a deck of the comparator and the trim DAC alone (the front end of the comparator bench, with the core's wire loads and `reltol=1e-4`), which loads the kit's mismatch libraries for the lv and hv MOS, resistors and capacitors at typical with `.option seed` 1 to 30, as the signoff header does. It bisects the offset at 0.05, 0.28 and 0.45 V at code 16, then at the code that the trim procedure would find from the 0.28 V offset and the level table above.
+
+| figure (30 samples, typical, schematic) | value |
+|---|---|
+| untrimmed offset sigma at 0.28 V (code 16) | 0.78 mV |
+| untrimmed offset sigma at 0.05 and 0.45 V | 0.79 and 0.78 mV |
+| largest change between 0.05 and 0.45 V, code 16 | 0.073 mV |
+| largest change between 0.05 and 0.45 V, trimmed code | 0.095 mV |
+| trimmed offset at 0.05 and 0.45 V | -0.42 to +0.06 mV |
+| trimmed codes | 10 to 19 |
+
+The hold bench runs at 70 C at every corner.
 
 | figure | corner | value | wall time |
 |---|---|---|---|
-| hold.droop_mv | typical at 70 C | -0.066 mV | 23 s |
-| hold.droop_mv | slow_cold at 70 C | -0.030 mV | 27 s |
-| hold.droop_mv | fast_hot at 70 C | -0.232 mV | 23 s |
+| hold.droop_mv | typical at 70 C | -0.083 mV | 88 s |
+| hold.droop_mv | slow_cold at 70 C | -0.025 mV | 90 s |
+| hold.droop_mv | fast_hot at 70 C | -0.336 mV | 89 s |
+
+The trim bench's 30 typical samples of this core are in doc/notes/trim.md (residual -0.53 to +0.21 mV at the default tolerances).
+
+Not run with this core before the CI run: the trim bench at slow_cold and fast_hot, the supply bench and the whole-circuit benches; the README gives their CI figures.
 
 ## Design notes
 
 - The operating point of `sample_hold` alone does not converge (gmin and source stepping fail), because a held node connects to nothing but its off switch. A 10 Tohm shunt on ha and hb alone was enough to make it converge, so the held nodes and not the boost nodes were the cause. With the comparator attached, the operating point of the core converged at once with no option, at typical with clk high and low and sense at 0.05 and 0.45 V, and every bench now runs without `.option rshunt`. The boost nodes have DC paths through their select logic.
 - With a 10 ns step limit the transient missed the latch regeneration and left both outputs near 0.33 V for the whole strobe. The trim bench now limits the step to 1 ns.
+- The first cut's window term was not the input pair's current factor. With mismatch on one device group at a time (15 samples at typical), the pair moved the offset by at most 0.14 mV between 0.05 and 0.45 V, and the latch PMOS by up to 2.6 mV. In that flipped StrongARM the integration nodes had to rise to the latch PMOS threshold, about 0.55 V, while the tail sat only 0.5 V above a 0.05 V input, so the pair left saturation before the latch tripped, and the gain from the latch to the input fell from 9.1 at 0.45 V to 2.6 at 0.05 V. Larger latch devices or a lower latch threshold did not close the gap. A latch driven from the integration nodes through long NMOS devices (MA, MB) trips near 0.3 V, keeps the gain within 3% over the window and was kept.
+- A single-ended capacitive DAC cannot have uniform steps. Each code adds capacitance to one node, so with 0.36 mV steps (about 1% of the node's load each) the last steps are about 30% smaller than the first. The fine units therefore move between the two nodes and the load sum stays fixed, which needs the five inverters. No unit that is inverted with its control low exists at these node voltages, since every MOS capacitor on a node between 0 and 0.6 V is inverted only with its control near vdd.
+- A set-reset latch driven straight from the latch outputs gave 0.07 mV of hysteresis, because the gate capacitance of its input devices depends on the held state. Buffers between them removed it.
+- The decision latch's symmetric operating point is a valid DC solution. The bench starts it held (`.ic`) so that its crowbar current does not enter the charge figure.
+- A 24u/1u input pair gave 0.64 mV of offset sigma but 39 pA of gate current at 0.45 V and 70 C at fast_hot, mostly tunnelling at the gate edges to the reset tail and drain, and the hold droop reached 0.79 mV. The gate current grows with width, so the pair is 10u/2u (about 16 pA, 0.34 mV of droop). Its larger current-to-transconductance ratio enlarged the step, which MT's longer channel and the larger MA and MB bring back.
+- The end-code detectors first pulled their outputs down by leakage alone, through a wide NMOS with its gate at vss. That held them below 10 mV at every corner with no static current, but a leakage of about 0.1 nA would take about a millisecond to discharge the coarse unit's gate after the code leaves 0 or 31, and the trim procedure reads code 31 second and moves on within a microsecond. The pull-down is now a long NMOS with its gate at vdd.
+- The tail switch kept charging the integration nodes and the pair's channel after the decision. With MT at 0.15u/3u this drew 426 fC per decision at fast_hot, and the slowest decision still took 70 ns at slow_cold. MT2 opens the tail once an output falls, so MT could be made stronger, and the charge is now 189 fC at typical and 326 fC at fast_hot.
+- The trim bench ran at ngspice's default tolerances with a 1 ns step. With this comparator that moved a residual by up to 0.5 mV (sample 20 at typical gave -0.53 mV at 0.45 V, against +0.12 mV with `reltol=1e-4` and +0.16 mV with `trtol=1`), because tens of microvolts of input become less than a millivolt on the integration nodes. With `reltol=1e-4` the operating point of one run of sample 2 failed, so the trim bench now sets `trtol=1`, which tightens only the truncation error. In a 30-sample run at trtol=1 one run of sample 2 lost its operating point as well (ngspice's transient start stopped), so such a run is repeated once at the default trtol. With `reltol=1e-5` the untrimmed offset of sample 20 agreed with both within 0.03 mV.

@@ -7,19 +7,26 @@
 1. The end codes 0 and 31 are read first. Code 0 deciding low and code 31 deciding high is the normal polarity, and the opposite is a flipped polarity, which the search then inverts. Equal decisions at both ends mean the offset lies outside the trim range, and the trim fails.
 2. From trim4 down to trim0, each bit is set and kept while the trimmed offset still decides low.
 
-The result is the highest code whose trimmed offset is below zero, so the residual lies within one step below zero. A search takes seven comparator runs.
+The result is the highest code whose trimmed offset is below zero, so the residual lies within one step below zero.
+3. The code one below and the code two above the result are read again, clamped to 0 to 31. Unless they decide low and high, the procedure refuses the part: a comparator that contradicts itself (noise, a metastable latch, a level table that is not monotonic) is not given a code. The code one above is not used, because with noise of a fraction of a step it decides either way on a good part.
+
+A search takes nine comparator runs.
 
 The procedure raises `TrimError` on a missing result, a wrong number of decisions, a decision other than the integers 0 and 1, or a comparator run that fails.
 
 | test | what it checks |
 |---|---|
 | test_known_offsets | codes for offsets of both signs, in fine and coarse steps, with both polarities (tests/cases/trim_offsets.csv) |
-| test_both_signs_move_the_code_apart | +2 mV trims to code 11 and -2 mV to code 19 |
-| test_seeded_noise_stays_within_one_millivolt | 200 stubs with 0.2 mV rms seeded noise, majority of 5, residual below 1 mV |
-| test_offset_outside_range_fails | 25 mV fails with both polarities |
+| test_both_signs_move_the_code_apart | +2 mV trims to code 9 and -2 mV to code 21 |
+| test_comparator_noise_refuses_few_parts | 200 stubs with 0.23 mV rms seeded noise (seed 7), majority of 5: at least 196 trimmed (199 today), every residual below 1 mV (worst 0.65 mV) |
+| test_contradicting_comparator_is_refused | a stub that decides 0 and 1 on alternate runs |
+| test_checks_read_one_below_and_two_above, test_checks_stay_inside_the_codes | which codes are read again, and that they stay inside 0 to 31 |
+| test_offset_outside_range_fails | 40 mV fails with both polarities |
 | test_missing_or_garbled_decision_fails | no result, a short list, 2, 0.5, "1", True, None |
 | test_crashed_run_fails | a comparator run that raises |
-| test_majority, test_run_count, test_levels_match_plan | vote, seven runs, stub levels |
+| test_majority, test_run_count, test_levels_are_the_cells | vote, nine runs, the stub's level table |
+
+The stub's level table is the cell's at typical, typed in from the comparator bench (level_00 to level_31 at typical on the schematic, 0.28 V common mode, no mismatch; doc/notes/core.md).
 
 Run the tests from the project root with `python3 -m pytest tests`.
 
@@ -39,25 +46,17 @@ Run the tests from the project root with `python3 -m pytest tests`.
 | trim.code | trimmed code |
 | trim.runs | transient runs of the sample |
 
-A sample makes 7 trim runs, 6 runs for the untrimmed offset and 5 for each common mode, 23 in all when no bisection has to widen its span. Each run limits the step to 1 ns, and a run that stops with a timestep too small is repeated once with a 0.5 ns step. A decision read while the strobe is high, a strobe in which neither latch output passed half the supply, a decision between 20% and 80% of the supply, or `sense` outside 0.05 to 0.45 V in trim mode fails the sample.
+A sample makes 7 trim runs, 6 runs for the untrimmed offset and 5 for each common mode, 23 in all when no bisection has to widen its span. Each run limits the step to 1 ns and sets trtol to 1, and a run that stops with a timestep too small is repeated once with a 0.5 ns step. The operating point of this core often needs ngspice's transient start after gmin and source stepping fail, and in one of 30 typical samples that start stopped at trtol=1 (a 30-sample run at typical, schematic); such a run is repeated once at the default trtol of 7, and the bench prints how often as `trtol_fallbacks`. At the default trtol of 7 one residual moved by 0.5 mV, because the comparator resolves tens of microvolts of input into less than a millivolt on its integration nodes. A decision read while the strobe is high, a strobe in which neither precharged latch output fell below half the supply, a decision between 20% and 80% of the supply, or `sense` outside 0.05 to 0.45 V in trim mode fails the sample.
 
 ## Status
 
-The bench was run outside signoff with the same environment variables, the netlists of all six cells and the kit's mismatch libraries with seeds 1 to 5, and once with the nominal models. The trim runs at 27 C and 1.2 V in every case and the residual at the corner's supply and temperature.
+Two 30-sample runs at typical of the segmented core (`signoff sim ... trim --corner typical` with the kit's mismatch libraries, seeds 1 to 30, schematic, outside CI):
 
-| sample | corner | code | untrimmed (mV) | residual at 0.05 V (mV) | residual at 0.45 V (mV) | wall time |
-|---|---|---|---|---|---|---|
-| nominal | typical | 16 | 0.124 | 0.233 | 0.043 | 59 s |
-| 1 | typical | 12 | 0.944 | -0.035 | -0.026 | 77 s |
-| 2 | typical | 14 | 0.361 | 0.906 | 0.010 | 77 s |
-| 3 | typical | 7 | 2.408 | 0.132 | -0.309 | 73 s |
-| 4 | typical | 12 | 0.911 | -0.533 | -0.179 | 73 s |
-| 5 | typical | 18 | -0.565 | -0.085 | -0.058 | 56 s |
-| 1 | slow_cold | 11 | 1.292 | 1.009 | 0.307 | 63 s |
-| 2 | slow_cold | 14 | 0.270 | 0.732 | 0.052 | 96 s |
-| 1 | fast_hot | 12 | 1.067 | -0.253 | -0.097 | 51 s |
-| 2 | fast_hot | 14 | 0.813 | 1.168 | 0.131 | 71 s |
+| tolerances | samples | codes | untrimmed (mV) | residual, worse of 0.05 and 0.45 V (mV) | wall time on 8 cores |
+|---|---|---|---|---|---|
+| default (trtol 7) | 30 of 30 | 11 to 18 | -0.85 to 1.69, sigma 0.66 | -0.53 to +0.21 | 26 min |
+| trtol 1 | 29 of 30 | 11 to 18 | -0.96 to 1.59 | -0.38 to +0.26 | 37 min |
 
-Every run finished with 23 transient runs and no retry. Every residual is inside the rows (1 mV at typical, 2 mV at the corners), but samples 2 at typical and fast_hot and 1 at slow_cold sit 0.7 to 1.2 mV above zero at 0.05 V while the trim leaves them at or below zero near 0.27 V. The offset of those samples moves with the common mode, and with 30 samples some typical residuals at 0.05 V are likely to pass 1 mV. The untrimmed offsets of the five typical samples have a standard deviation of 1.1 mV.
+In the trtol 1 run the operating point of one transient run of sample 2 failed, which is why the bench now repeats such a run once at the default trtol (see Bench). A rerun of sample 2 alone with the same netlist and trtol 1 finished without the repeat (code 12, residual -0.17 mV). The corners' samples were not run before CI; their figures are those of the CI run in the README.
 
-The stub in `tests/test_trim.py` keeps the level table of the plan (0.5 mV steps, then 2.6 mV steps to 20.35 mV). It tests the search on a non-uniform DAC, while the cell has uniform steps of about 0.32 mV.
+The first-cut core (before the segmented DAC) left 7 of 30 typical residuals beyond 1 mV, because its offset moved by up to 1.2 mV between the two common modes; doc/notes/core.md gives the redesign.
