@@ -7,7 +7,7 @@ proc start_benches {corners} {
     dict for {name list} $corners {
         puts "design: signoff sim $name at [join $list {, }]"
         set runs [lmap corner $list {
-            format "nice -n 10 signoff sim signoff/didymorect.toml %s --corner %s" $name $corner
+            format "signoff sim signoff/didymorect.toml %s --corner %s" $name $corner
         }]
         set channel($name) [open [list | sh -c "set -e; [join $runs {; }]" 2>@1] r]
     }

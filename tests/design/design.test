@@ -8,8 +8,7 @@ cd $root
 
 source [file join $root tests design bench.tcl]
 
-# Start every bench at the corners its budgets need, side by side and at a low priority,
-# so that beside a sign-off run they leave the longest run its core.
+# Start every bench at the corners its budgets need, side by side
 set corners {
     stress fast_hot
     clamp {slow_cold fast_hot}
