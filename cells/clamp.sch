@@ -7,43 +7,65 @@ E {}
 T {clamp} -200 -260 0 0 0.4 0.4 {}
 C {iopin.sym} -200 -180 0 0 {name=p1 lab=vstore}
 C {iopin.sym} -200 -140 0 0 {name=p2 lab=vss}
-T {detector} 0 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -40 0 0 {name=M1 l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -70 0 1 {name=l1 lab=vstore}
-C {lab_pin.sym} -20 -40 0 0 {name=l2 lab=g}
-C {lab_pin.sym} 20 -10 0 1 {name=l3 lab=g}
-C {lab_pin.sym} 20 -40 0 1 {name=l4 lab=vstore}
-T {long L: sets trip near 1.2 V} -40 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 120 0 0 {name=M2 l=150u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 90 0 1 {name=l5 lab=g}
-C {lab_pin.sym} -20 120 0 0 {name=l6 lab=vstore}
-C {lab_pin.sym} 20 150 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 20 120 0 1 {name=l8 lab=vss}
-T {weak sink: 15 nA at ff 1 V} -40 180 0 0 0.2 0.2 {}
-T {gain stage} 240 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 -40 0 0 {name=M4 l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 -70 0 1 {name=l9 lab=vstore}
-C {lab_pin.sym} 220 -40 0 0 {name=l10 lab=g}
-C {lab_pin.sym} 260 -10 0 1 {name=l11 lab=h}
-C {lab_pin.sym} 260 -40 0 1 {name=l12 lab=vstore}
-T {mirrors M1: pull-up tracks sink} 200 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 120 0 0 {name=M3 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 90 0 1 {name=l13 lab=h}
-C {lab_pin.sym} 220 120 0 0 {name=l14 lab=g}
-C {lab_pin.sym} 260 150 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 260 120 0 1 {name=l16 lab=vss}
-T {hv: threshold adds to trip} 200 180 0 0 0.2 0.2 {}
-T {shunt} 480 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 40 0 0 {name=M5 l=0.45u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 10 0 1 {name=l17 lab=vstore}
-C {lab_pin.sym} 460 40 0 0 {name=l18 lab=h}
-C {lab_pin.sym} 500 70 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 500 40 0 1 {name=l20 lab=vstore}
-T {hv: pA off, no oxide stress} 440 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 40 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 720 10 0 1 {name=l21 lab=g}
-C {lab_pin.sym} 720 70 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 840 40 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 840 10 0 1 {name=l23 lab=h}
-C {lab_pin.sym} 840 70 0 1 {name=l24 lab=vss}
-T {wire loads} 700 100 0 0 0.2 0.2 {}
+T {detector} 40 -210 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -80 0 0 {name=M1 l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {long L: sets trip near 1.2 V} -140 -95 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 80 0 0 {name=M2 l=150u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {weak sink: 15 nA at ff 1 V} -130 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 260 80 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+T {wire load} 275 108 0 0 0.2 0.2 {}
+T {gain stage} 380 -210 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 -80 0 0 {name=M4 l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirrors M1: pull-up tracks sink} 510 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 80 0 0 {name=M3 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {hv: threshold adds to trip} 480 128 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 660 60 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+T {wire load} 675 100 0 0 0.2 0.2 {}
+T {shunt} 800 -210 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 0 0 0 {name=M5 l=0.45u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {hv: pA off, no oxide stress} 910 -5 0 0 0.2 0.2 {}
+C {lab_pin.sym} 940 -140 0 1 {name=l1 lab=vstore}
+C {lab_pin.sym} 940 160 0 1 {name=l2 lab=vss}
+C {lab_wire.sym} 200 20 0 0 {name=l3 lab=g}
+C {lab_wire.sym} 620 0 0 0 {name=l4 lab=h}
+N 40 -140 120 -140 {}
+N 120 -140 460 -140 {}
+N 460 -140 840 -140 {}
+N 840 -140 940 -140 {}
+N 40 -140 40 80 {}
+N 40 80 80 80 {}
+N 120 -140 120 -110 {}
+N 120 -110 120 -80 {}
+N 120 -50 120 -20 {}
+N 120 -20 120 20 {}
+N 120 20 120 50 {}
+N 80 -80 80 -20 {}
+N 80 -20 120 -20 {}
+N 120 80 120 110 {}
+N 120 110 120 160 {}
+N 120 20 200 20 {}
+N 200 20 260 20 {}
+N 260 20 420 20 {}
+N 260 20 260 50 {}
+N 260 110 260 160 {}
+N 460 -140 460 -110 {}
+N 460 -110 460 -80 {}
+N 420 -80 420 20 {}
+N 420 20 420 80 {}
+N 460 -50 460 0 {}
+N 460 0 460 50 {}
+N 460 80 460 110 {}
+N 460 110 460 160 {}
+N 460 0 620 0 {}
+N 620 0 660 0 {}
+N 660 0 800 0 {}
+N 660 0 660 30 {}
+N 660 90 660 160 {}
+N 840 -140 840 -30 {}
+N 840 -30 840 0 {}
+N 840 30 840 160 {}
+N 120 160 260 160 {}
+N 260 160 460 160 {}
+N 460 160 660 160 {}
+N 660 160 840 160 {}
+N 840 160 940 160 {}
