@@ -11,7 +11,7 @@ RTL        := rtl/search_logic.sv
 PRESET     := benches/rtl/search_logic_preset.sv
 LOGIC      := build/rtl/search_logic build/rtl/search_logic_preset build/rtl/search_ideal
 
-.PHONY: all netlists logic test search clean
+.PHONY: all netlists logic test search crossed clean
 
 all: netlists logic
 
@@ -41,6 +41,10 @@ build/netlist/%.spice: cells/%.sch
 # whole search at typical, with progress
 search: all
 	tclsh benches/search/demo.tcl
+
+# block benches at the crossed corners, outside CI
+crossed: all
+	tclsh tests/design/crossed.tcl
 
 # project tests
 test: all

@@ -32,15 +32,17 @@ vtrim4 trim4 0 {vdd * floor(trim_code / 16)}
 
 xcomparator vdd vss inp inn strobe decision intp intn comparator
 xdac vdd vss intp intn trim0 trim1 trim2 trim3 trim4 trim_dac
-cdecision decision 0 20f
+* the decision pin's load, as the host's
+cdecision decision 0 1p
 
 * core wire loads on the integration nodes
 xwire_intp intp vss cparasitic c=2f
 xwire_intn intn vss cparasitic c=2f
 
-* Start the decision latch in a held state. Its symmetric operating point is a valid solution and would leave
-* it at mid-rail until the first strobe, which shows as crowbar current in the charge figure.
-.ic v(decision)=0
+* Start the decision latch in a held state, high or low. Its symmetric operating point is a valid solution and
+* would leave it at mid-rail until the first strobe, which shows as crowbar current in the charge figure.
+.param held_high=0
+.ic v(xcomparator.held_n)={vdd * held_high}
 
 * A decision differs from its neighbours by a few microvolts of input, so the default tolerance leaves
 * visible noise on the level steps.
@@ -64,6 +66,17 @@ foreach common 0.05 0.25 0.45
     alterparam vcommon = $common
     alterparam vdiff = $difference
     alterparam trim_code = 16
+
+    * Start from the opposite decision, so that the latch and its buffer must turn the pin's 1 pF both ways.
+    * The +1 mV run at 0.25 V starts high, which keeps the pin's charge, the host's load, out of the charge figure.
+    let start_low = 0
+    if $difference > 0
+      let start_low = 1
+    end
+    if $common = 0.25 & $difference = 0.001
+      let start_low = 0
+    end
+    alterparam held_high = $&start_low
     reset
     tran 0.5n 160n
     let supply = v(vdd)[0]
@@ -149,6 +162,7 @@ end
 * bisect the input difference at 0.25 V
 alterparam vcommon = 0.25
 alterparam trim_code = 16
+alterparam held_high = 0
 set lo = -0.025
 set hi = 0.025
 foreach iteration 1 2 3 4 5 6 7 8 9 10 11

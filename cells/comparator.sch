@@ -154,7 +154,7 @@ C {lab_pin.sym} 640 250 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 640 220 0 1 {name=l76 lab=vss}
 C {lab_pin.sym} 560 -70 0 0 {name=l77 lab=outp}
 C {lab_pin.sym} 560 170 0 0 {name=l78 lab=outn}
-T {decision latch: the set devices overpower its weak pull-ups} 760 -180 0 0 0.25 0.25 {}
+T {decision latch: the set devices overpower its weak pull-ups, so it drives only the buffer} 760 -180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -120 0 0 {name=MQp l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {long: weak pull-up} 890 -82 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -20 0 0 {name=MQn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -179,7 +179,7 @@ C {lab_pin.sym} 1100 10 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1100 -20 0 0 {name=l88 lab=vss}
 C {lab_pin.sym} 1100 250 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 1100 220 0 0 {name=l90 lab=vss}
-C {lab_wire.sym} 920 -80 0 0 {name=l91 lab=decision}
+C {lab_wire.sym} 920 -80 0 0 {name=l91 lab=latched}
 C {lab_wire.sym} 1100 -60 0 1 {name=l92 lab=held_n}
 N -880 -490 -880 -460 {}
 N -880 -460 -880 -430 {}
@@ -267,3 +267,19 @@ N 1160 220 1160 260 {}
 N 1140 220 1160 220 {}
 N 1060 190 1100 190 {}
 N 1060 -60 1060 190 {}
+T {output buffer} 1260 -180 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -120 0 0 {name=MOp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives the 1 pF pin and the logic in a few ns} 1290 -82 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -20 0 0 {name=MOn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half the PMOS width} 1290 18 0 0 0.16 0.16 {}
+C {lab_pin.sym} 1320 -150 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 1320 -120 0 1 {name=l94 lab=vdd}
+C {lab_pin.sym} 1320 10 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 1320 -20 0 1 {name=l96 lab=vss}
+C {lab_pin.sym} 1400 -70 0 1 {name=l97 lab=decision}
+N 1280 -120 1280 -60 {}
+N 1280 -60 1280 -20 {}
+N 1100 -60 1280 -60 {}
+N 1320 -90 1320 -70 {}
+N 1320 -70 1320 -50 {}
+N 1320 -70 1400 -70 {}

@@ -58,7 +58,7 @@ bboth both_source 0 v = v(both_early) + (v(both_late) - v(both_early)) * min(max
 rboth both_source both 1k
 {trim_pins}
 xcore vdd vss sense clk phase both strobe trim0 trim1 trim2 trim3 trim4 nbias pbias decision core
-cdecision decision 0 20f
+cdecision decision 0 1p
 
 * The comparator resolves tens of microvolts of input into under a millivolt on its integration nodes, and the
 * default truncation error moved a residual by 0.5 mV. A tighter reltol did as well but lost an operating point.
@@ -251,9 +251,10 @@ class Bench:
     def compare(self, difference):
         """Both capacitors take the first level, then hb alone takes the second, and the comparator decides."""
         self.set(vdiff=difference)
-        time = self.session.transient(1.2)
+        # The strobe after the 0.75 us edge ends by 0.99 us at the slowest corner, crossed ones included.
+        time = self.session.transient(1.05)
         held = self.session.sample(time, "xcore.ha", 0.78) - self.session.sample(time, "xcore.hb", 0.78)
-        return self.read(time, 1.2, "decision"), held
+        return self.read(time, 1.05, "decision"), held
 
     def offset(self, code, common_mode, span, steps):
         """Input-referred offset by bisection, from the held difference at the two bracketing decisions."""

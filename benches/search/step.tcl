@@ -27,6 +27,12 @@ set orders [expr {1 + ($lower == 0)}]
 # the bottom
 set jobs [dict create]
 foreach {name start ideal} [list from_upper $upper $ideal_down from_lower $lower $ideal_up] {
+    # skip a run whose decision the row does not judge
+    lassign [search::judge $ideal $ideal $currents] ok count why
+    if {$count == 0} {
+        search::say "$name: not run, $why"
+        continue
+    }
     set holds [search::worst_holds [lindex $ideal 0] [lindex $ideal 1] $currents]
     search::say "$name: hold capacitors start at $holds"
     set dir [file join $env(SIGNOFF_DIR) $name]
@@ -40,6 +46,9 @@ set logs [search::run_all $jobs [dict keys $jobs]]
 set correct 1
 set judged 0
 foreach {name ideal} [list from_upper $ideal_down from_lower $ideal_up] {
+    if {![dict exists $logs $name]} {
+        continue
+    }
     set actual [search::whole_sequence [dict get $logs $name] [llength $ideal] $vdd]
     lassign [search::judge $actual $ideal $currents] ok count why
     search::say "$name: whole circuit $actual, ideal $ideal: $why"

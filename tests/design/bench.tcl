@@ -1,13 +1,19 @@
 # bench runs for the design tests
 
+source [file join [file dirname [info script]] figures.tcl]
+
 # Each bench takes its corners one after the other, because one signoff sim over several
-# corners refuses a deck that does not use the supply those corners set.
+# corners refuses a deck that does not use the supply those corners set. The next run of a
+# bench empties its folder, so each corner's run is copied to build/design first.
 proc start_benches {corners} {
     global channel
     dict for {name list} $corners {
         puts "design: signoff sim $name at [join $list {, }]"
         set runs [lmap corner $list {
-            format "signoff sim signoff/didymorect.toml %s --corner %s" $name $corner
+            set folder build/signoff/didymorect.sim.$name/spec/$name/$corner
+            set keep build/design/$name
+            format "signoff sim signoff/didymorect.toml %s --corner %s && mkdir -p %s && rm -rf %s/%s && cp -r %s %s/" \
+                $name $corner $keep $keep $corner $folder $keep
         }]
         set channel($name) [open [list | sh -c "set -e; [join $runs {; }]" 2>@1] r]
     }
@@ -16,6 +22,18 @@ proc start_benches {corners} {
 
 # Wait for one bench and return its figures at a corner as a dict.
 proc bench {name corner} {
+    global output
+    bench_wait $name
+    return [parse $name $corner $output($name)]
+}
+
+# Wait for one bench and return every figure its deck printed at a corner, from its log.
+proc bench_log {name corner} {
+    bench_wait $name
+    return [read_figures [file join build design $name $corner run.log]]
+}
+
+proc bench_wait {name} {
     global channel output
     if {![info exists output($name)]} {
         set output($name) [read $channel($name)]
@@ -23,7 +41,6 @@ proc bench {name corner} {
             error "signoff sim $name failed: $message\n$output($name)"
         }
     }
-    return [parse $name $corner $output($name)]
 }
 
 # Read the figures line that signoff sim prints for a bench at a corner.
@@ -41,12 +58,6 @@ proc parse {name corner output} {
     return $figures
 }
 
-proc figure {figures name} {
-    if {![dict exists $figures $name]} {
-        error "figure $name missing"
-    }
-    return [dict get $figures $name]
-}
 
 # A budget missed and listed in signoff/pending is printed and passes; any other miss fails.
 proc budget {key value op limit} {

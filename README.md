@@ -17,25 +17,25 @@ didymorect is a 915 MHz RF energy-harvesting macro on IHP SG13G2. Twelve Dickson
 
 ## Results
 
-The rows are the specification's, judged by `signoff run signoff/didymorect.toml` in a CI run of commit d384aec on this machine (`.ci/run`, 3720 s), on the schematics with estimated wire loads. A dash marks a part that is not built.
+The rows are the specification's, judged by `signoff run signoff/didymorect.toml` in clean-clone CI runs on this machine (`.ci/run`), on the schematics with estimated wire loads. A dash marks a part that is not built. The figures come from the run of commit 13cedb8 (7252 s), whose blocks are those of this commit except for the comparator's output buffer.
 
 | row | limit | worst figure | corner of the worst | from |
 |---|---|---|---|---|
 | sensitivity: current into 1.0 V at -13 dBm | at least 1 uA | 5.26 uA | slow_cold | schematic |
-| supply current of bias, sensor, timing, sample-and-hold, comparator | at most 0.4 uA | 0.139 uA | typical only | schematic |
+| supply current of bias, sensor, timing, sample-and-hold, comparator | at most 0.4 uA | 0.140 uA | typical only | schematic |
 | bias start-up, slower of power-down, all-zero and power-up starts | at most 5 us | 4.06 us | slow_cold | schematic |
-| sensor loop phase margin at 2 and 150 uA | at least 45 deg | 75.8 deg | slow_cold, 2 uA | schematic |
-| hold droop over 20 us at 70 C | within 0.5 mV | -0.23 mV | fast_hot | schematic (layout not drawn) |
-| trimmed offset at typical, 30 samples | within 1 mV | 1.78 mV, 7 samples outside | typical | schematic (layout not drawn), open |
-| trimmed offset at every corner, 90 samples | within 2 mV | -7.02 mV, 4 samples outside | fast_hot | schematic (layout not drawn), open |
-| search step at -15 and -5 dBm | correct | see below | every corner | schematic with the logic |
-| whole search from reset at -10 dBm | at least 92% | see below | typical | schematic with the logic |
+| sensor loop phase margin at 2 and 150 uA | at least 45 deg | 62.5 deg | slow_cold, 2 uA | schematic |
+| hold droop over 20 us at 70 C | within 0.5 mV | -0.34 mV | fast_hot | schematic (layout not drawn) |
+| trimmed offset at typical, 30 samples | within 1 mV | -0.44 mV | typical, sample 29 | schematic (layout not drawn) |
+| trimmed offset at every corner, 90 samples | within 2 mV | -1.29 mV | slow_cold, sample 3 | schematic (layout not drawn) |
+| search step at -15 and -5 dBm | correct | failed, see below | every corner | schematic with the logic |
+| whole search from reset at -10 dBm | at least 92% | 48.2%, see below | typical | schematic with the logic |
 | logic reset test, unknown outputs | 0 | 0 | | Icarus |
 | logic routed, violations | 0 | 0 | | stock OpenROAD flow |
 | logic setup and hold slack with a 5% derate | at least 0 ns | hold 0.080 ns | fast | stock OpenROAD flow |
 | accuracy at -15, -10, -5 dBm, model against transistors, logic bench | | - | | model not built |
 
-In that run the search rows failed (step decisions 0 at every corner and power, whole search 25.8%) because the logic was clocked twice on every lclk edge; see `doc/notes/logic_bridge.md`. The fix is known and not yet run on the whole circuit, so the three search rows are open.
+In the run of commit 13cedb8 the three search rows failed (step decisions wrong at typical and fast_hot, whole search 48.2%). The decision latch drove the decision pin's 1 pF through its weak pull-up and could not raise it, so every decision read as "probe better" (`doc/notes/core.md`). The comparator now drives the pin through an output inverter, and the comparator and trim benches load the pin with 1 pF. The search rows have not yet been run on this commit in CI.
 
 Block figures that no row holds, all from the schematics:
 
@@ -45,10 +45,13 @@ Block figures that no row holds, all from the schematics:
 | peak efficiency into 1.0 V, typical (stretch row of the model, 25%) | 24.2% at -5 dBm | rect_config |
 | sensor drop held, 2 to 150 uA, every corner | 11.9 to 17.7 mV | sensor_dc in `make test` |
 | sensor step per 15%, 0.5 to 150 uA, every corner | 4.2 to 7.5 mV | sensor_dc in `make test` |
+| tracking capacitor settled from 0.4 V above and from vss in 5 us, every corner | within 0.32 mV | settle in `make test` |
 | clamp voltage at 300 uA | 1.37 V typical, 1.56 V slow_cold (open) | clamp in `make test` |
 | highest lv oxide voltage at -5 dBm, fast_hot | 1.47 V | stress in `make test` |
-| untrimmed offset sigma, 30 typical samples | 1.41 mV | trim in the CI run |
-| trim DAC span at typical | -4.94 to +5.00 mV (open) | comparator bench, `doc/notes/core.md` |
+| untrimmed offset sigma, 30 samples at typical, slow_cold, fast_hot | 0.69, 0.65, 0.77 mV | trim in the CI run of commit 13cedb8 |
+| trim DAC levels at typical: fine steps, fine range, coarse range | at most 0.36 mV, +-5.1 mV, +-36.2 mV | comparator bench, `doc/notes/core.md` |
+| trim DAC fine range at slow_cold | +-4.14 mV (open, plan 4.5 mV) | comparator in `make test` |
+| comparator regeneration, slowest, slow_cold | 48 ns | comparator bench |
 
 A schematic figure comes from ngspice on the xschem netlists with the kit's junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the real-number model does not exist yet. Every row that is not met, and every part that is not built, is listed in `signoff/pending` with its reason.
 
@@ -62,7 +65,7 @@ Run a whole search at typical, from reset at -10 dBm, with its progress printed:
 make search
 ```
 
-It builds the netlists and the logic, runs the `search_whole` bench through `signoff sim`, reports the simulated time every half minute, and ends with the configuration that the transistors chose in each period beside the ideal search. It takes about an hour on one core.
+It builds the netlists and the logic, runs the `search_whole` bench through `signoff sim`, reports the simulated time every half minute, and ends with the configuration that the transistors chose in each period beside the ideal search. It takes about 80 minutes on one core (the whole-circuit run took 78 minutes in a CI run).
 
 Run the project's tests:
 
@@ -70,9 +73,13 @@ Run the project's tests:
 make test
 ```
 
-They are the logic's sequence and reset benches in Icarus, the tests of the search and flow measurements, the block budgets that no specification row holds (stress, clamp, switches, timing and sensor at every corner), and the trim procedure's tests. `.ci/run` installs what is missing, builds every netlist and the logic from source, runs `make test`, runs `signoff run signoff/didymorect.toml` whole, prints `signoff/pending`, and ends with a line `N passed, N failed`.
+They are the logic's sequence and reset benches in Icarus, a short deck in which the timing cell's lclk and slow ramps clock the logic through its input bridge, the tests of the search and flow measurements, the block budgets that no specification row holds (stress, clamp, switches, timing, sensor and tracking-capacitor settling at every corner, comparator decisions into the pin's 1 pF and the trim DAC's levels at slow_cold and fast_hot), the tests of the figure reader, and the trim procedure's tests. `.ci/run` installs what is missing, builds every netlist and the logic from source, runs `make test` beside `signoff run signoff/didymorect.toml`, prints `signoff/pending`, and ends with a line `N passed, N failed`. `signoff run` also applies four planted faults (a start-up capacitor on the wrong node, a reversed probe phase in the logic, a two-threshold logic bridge, and a decision latch that drives the pin without its buffer) and checks that each is caught.
 
-A whole CI run took 3720 s (62 minutes) on this machine's 8 cores, of which `signoff run` took 58 minutes and `make test` about 5. The critical path is search_whole, about 53 s of CPU per simulated microsecond for 64 us, with the 12 whole-circuit step runs, the 90 trim samples and the rectifier runs beside it at a lower priority. The 30-minute aim is missed, and a machine with 2 cores would need about three hours, past CI's limit.
+`make crossed` runs each block's shortest bench at four crossed corners (slow transistors at 0 C and 1.32 V, fast ones at 70 C and 1.08 V, and each process with the opposite passives), outside CI, and writes its figures to `build/crossed/figures.md`.
+
+The whole circuit holds 205 MOS instances: 60 in the rectifier, 5 in the clamp, 8 in the bias, 19 in the sensor, 16 in the timing cell, 81 in the sampling core and 16 in the kit inverters that drive the logic's outputs.
+
+The CI run of commit 13cedb8 took 7252 s (121 minutes) on this machine's 8 cores and 853 minutes of CPU (user and system time of `.ci/run`), with about 100 minutes of CPU of other simulations beside it; `signoff run` took 7177 s for its rows and 72 s for the faults, and `make test` about 15 minutes beside it. The critical path is the whole search from reset (78 minutes for 63.6 us at 120 ps). The CPU goes to the 12 whole-circuit step runs (about 330 minutes at 100 ps), the 90 trim samples (about 300 minutes, 1 ns steps) and the 35 rectifier truth runs (about 100 minutes at 50 ps). That run exceeded CI's 120-minute limit by a minute and misses the 75 minutes aimed at (`ci_wall_time` in `signoff/pending`). A 120 ps limit for the step runs and a 2 ns limit for the trim runs were measured and rejected, because both moved the figures they judge (`doc/notes/integration.md`, `doc/notes/trim.md`).
 
 ## Project layout
 

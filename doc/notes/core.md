@@ -144,6 +144,7 @@ Not run with this core before the CI run: the trim bench at slow_cold and fast_h
 
 ## Design notes
 
+- The decision latch first drove the `decision` port itself, through its weak pull-up (0.15u/1u). In the whole circuit the port carries the host pin's 1 pF (`benches/inc/pins.inc`), which that pull-up could not raise within the strobe, so the latch fell back to 0 when the strobe ended and every decision read as "probe better". The CI run of commit 13cedb8 showed it: search_step at typical and at fast_hot, -15 dBm, went 1 0 0 and 2 1 0 where the probe sat 15 to 18 mV below the start on the hold capacitors, and only the steps whose probe was better came out right. The comparator bench loaded the port with 20 fF and did not see it. The latch now drives an output inverter (MOp 1u, MOn 0.5u), and the comparator and trim benches load the port with the pin's 1 pF. The charge figure starts the latch high, so that the pin's charge, which is the host's load, stays out of it.
 - The operating point of `sample_hold` alone does not converge (gmin and source stepping fail), because a held node connects to nothing but its off switch. A 10 Tohm shunt on ha and hb alone was enough to make it converge, so the held nodes and not the boost nodes were the cause. With the comparator attached, the operating point of the core converged at once with no option, at typical with clk high and low and sense at 0.05 and 0.45 V, and every bench now runs without `.option rshunt`. The boost nodes have DC paths through their select logic.
 - With a 10 ns step limit the transient missed the latch regeneration and left both outputs near 0.33 V for the whole strobe. The trim bench now limits the step to 1 ns.
 - The first cut's window term was not the input pair's current factor. With mismatch on one device group at a time (15 samples at typical), the pair moved the offset by at most 0.14 mV between 0.05 and 0.45 V, and the latch PMOS by up to 2.6 mV. In that flipped StrongARM the integration nodes had to rise to the latch PMOS threshold, about 0.55 V, while the tail sat only 0.5 V above a 0.05 V input, so the pair left saturation before the latch tripped, and the gain from the latch to the input fell from 9.1 at 0.45 V to 2.6 at 0.05 V. Larger latch devices or a lower latch threshold did not close the gap. A latch driven from the integration nodes through long NMOS devices (MA, MB) trips near 0.3 V, keeps the gain within 3% over the window and was kept.

@@ -60,4 +60,19 @@ The step limit is therefore the lever. It was judged on the rectifier alone (rec
 | 150 ps | 5.378 uA | 9.960 uA | 13.598 uA | 15.148 uA | 17.317 uA | 1.852, 1.365, 1.114, 1.143 |
 | 200 ps | 5.362 uA | 9.941 uA | 13.561 uA | 14.362 uA | 15.903 uA | 1.854, 1.366, 1.076, 1.107 |
 
-At 100 ps every current is 4 to 5% low and every ratio stays within 0.5% of the 50 ps one. At 150 ps the currents of the low stage counts fall by up to 27% and the ratio of configurations 3 and 2 shrinks from 1.22 to 1.11, which would turn a pair above the 15% limit into one below it. The search_step runs, which must rank pairs just above 15%, use 100 ps. The whole search from reset at -10 dBm at typical ranks neighbours that differ by at least 22%, where the 2.0% that 120 ps takes off the closest ratio cannot turn a decision, so it runs at 120 ps to shorten the critical path of a CI run by a sixth. The rectifier runs that give the true currents keep 50 ps. At the measured 8 ms per point under load, a whole search from reset (63.6 us, 636,000 points) takes about 85 minutes of CPU, and about 58 minutes at the 5.5 ms of a lightly loaded machine.
+At 100 ps every current is 4 to 5% low and every ratio stays within 0.5% of the 50 ps one. At 150 ps the currents of the low stage counts fall by up to 27% and the ratio of configurations 3 and 2 shrinks from 1.22 to 1.11, which would turn a pair above the 15% limit into one below it. The search_step runs, which must rank pairs just above 15%, use 100 ps. The whole search from reset at -10 dBm at typical ranks neighbours that differ by at least 22%, where the 2.0% that 120 ps takes off the closest ratio cannot turn a decision, so it runs at 120 ps to shorten the critical path of a CI run by a sixth. The rectifier runs that give the true currents keep 50 ps.
+
+The 120 ps limit was also tried for the step runs, to shorten a CI run, by repeating three sets of the CI run's rectifier truth runs (commit 13cedb8) at 120 ps:
+
+| corner, power | step limit | cfg 0 | cfg 1 | cfg 2 | cfg 3 | cfg 4 (uA) |
+|---|---|---|---|---|---|---|
+| fast_hot, -15 dBm | 50 ps | 2.158 | 3.720 | 4.532 | 4.702 | 3.562 |
+| fast_hot, -15 dBm | 120 ps | 1.975 | 3.370 | 4.052 | 4.131 | 2.963 |
+| slow_cold, -15 dBm | 50 ps | 0.955 | 1.537 | 1.542 | 1.181 | 0.270 |
+| slow_cold, -15 dBm | 120 ps | 0.657 | 0.996 | 0.852 | 0.502 | 0.043 |
+| fast_hot, -5 dBm | 50 ps | 16.37 | 31.71 | 45.83 | 58.79 | 81.40 |
+| fast_hot, -5 dBm | 120 ps | 15.37 | 29.73 | 42.94 | 55.05 | 76.14 |
+
+At slow_cold and -15 dBm, where the diodes conduct for a small part of each cycle, 120 ps loses a third to five sixths of the current and turns the ratio of configurations 2 and 1 from 1.004 to 0.855, so the step runs keep 100 ps. The typical -10 dBm study above does not carry over to the low-power corners, and the same comparison at 100 ps there has not been run.
+
+At the measured 8 ms per point under load, a whole search from reset (63.6 us, 636,000 points) takes about 85 minutes of CPU, and about 58 minutes at the 5.5 ms of a lightly loaded machine.

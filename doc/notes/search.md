@@ -12,7 +12,7 @@ The search benches run the whole macro on transistors, with the search logic com
 
 ## search_whole
 
-A whole search from reset at -10 dBm at typical. Reset, a search request at 1 us, and clock edges from 2 us on, every 10 us. The configuration pins are read 1.5 us after each rising clock edge, once the logic clock (at most 0.8 us after the edge) has applied the next configuration, seven periods in all (warm-up, five samples and the end of the sweep), so the run stops at 63.6 us. The chosen configuration is the one on the pins in the last period, and `delivered_pct` is its current over the best configuration's current, both from the rectifier runs. The log of the whole-circuit run also prints sense and both held voltages just before each clock edge.
+A whole search from reset at -10 dBm at typical. Reset, a search request at 1 us, and clock edges from 2 us on, every 10 us. The configuration pins are read 1.5 us after each rising clock edge, once the logic clock (at most 0.8 us after the edge) has applied the next configuration, seven periods in all (warm-up, five samples and the end of the sweep), so the run stops at 63.6 us. The chosen configuration is the one on the pins in the last period, and `delivered_pct` is its current over the best configuration's current, both from the rectifier runs. The log of the whole-circuit run also prints sense and both held voltages just before each clock edge. At -10 dBm at typical every step of the sweep goes to a better neighbour, so a decision stuck at "better" still ends in the best configuration; the step runs, in which one of the two runs expects a "worse" decision, are the ones that catch it (doc/notes/core.md).
 
 ## search_step
 
@@ -25,11 +25,11 @@ One search step at the power that the row sets, from a settled configuration. Th
 
 The two runs usually expect opposite decisions, so a decision stuck at either value fails one of them. Each run starts in the warm-up period of a search from a settled configuration: the rectifier settled in the starting configuration (`rect_start.inc`) and the logic placed by `benches/rtl/search_logic_preset.sv` in its warm-up state (bias on, bypass open). An early clock pulse from 10 ns to 1 us ends the warm-up as a real search does, and its falling edge boosts the gate of the switch that tracks the starting sample. The first regular clock edge follows at 6 us. Without the early pulse the hold switch saw no falling clock edge, its gate was never boosted, and at slow_cold a capacitor starting at 0.45 V was still at 0.44 V after 6 us. The hold capacitors start from the worst state that an earlier search can leave. The capacitor that will hold the worse of the start and the probe starts at the top of the sense window (0.45 V) and the other at the bottom (0.05 V), so a capacitor that does not settle within its window makes the worse configuration look better. Both capacitors track for exactly one 5 us window. The start is read at 5 us, and the probe and the decision 1.5 us after the first and the second clock edge, so a run stops at 17.6 us. The warm-up from reset and the bias start from power-down are covered by search_whole and bias_startup. The reverse probe on transistors, with its starting sample held for 20 us, is not run by this bench, because a fourth period costs 10 us of whole-circuit simulation at every corner and power. The RTL sequence bench covers its logic and the hold bench its droop over 20 us.
 
-The start and probe periods must match the ideal search. The decision must match it when the pair differs by 15% or more, and is not judged otherwise. `correct` is 1 when every judged decision matches and at least one decision was judged. `pair_ratio`, `pair_orders` and `decisions_judged` are printed with it.
+The start and probe periods must match the ideal search. The decision must match it when the pair differs by 15% or more, and is not judged otherwise. A run whose decision would not be judged, known from the rectifier currents before it starts, is not run (at slow_cold and -15 dBm the run from configuration 2 probes 1, which is within 0.4% of it). `correct` is 1 when every judged decision matches and at least one decision was judged. `pair_ratio`, `pair_orders` and `decisions_judged` are printed with it.
 
 ## Simulation settings and cost
 
-Trapezoidal integration with a 100 ps step limit, chosen on the ratio of neighbouring configurations' currents (`integration.md`). The rectifier runs that give the true currents use 50 ps. The whole circuit has 163 MOS instances: 60 in the rectifier, 5 in the clamp, 8 in the bias, 13 in the sensor, 16 in the timing cell, 45 in the sampling core and 16 in the kit inverters that drive the logic's outputs into the analog blocks. It costs 5.5 to 8 ms of CPU per time point, depending on the load of the machine.
+Trapezoidal integration with a 100 ps step limit, chosen on the ratio of neighbouring configurations' currents (`integration.md`). The rectifier runs that give the true currents use 50 ps. The whole circuit has 205 MOS instances: 60 in the rectifier, 5 in the clamp, 8 in the bias, 19 in the sensor, 16 in the timing cell, 81 in the sampling core (14 in sample_hold, 33 in the comparator, 34 in the trim DAC) and 16 in the kit inverters that drive the logic's outputs into the analog blocks. With the first-cut core (163 MOS) it cost 5.5 to 8 ms of CPU per time point, depending on the load of the machine. The whole search from reset runs at 120 ps (`integration.md`).
 
 ## Results
 

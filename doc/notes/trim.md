@@ -59,4 +59,6 @@ Two 30-sample runs at typical of the segmented core (`signoff sim ... trim --cor
 
 In the trtol 1 run the operating point of one transient run of sample 2 failed, which is why the bench now repeats such a run once at the default trtol (see Bench). A rerun of sample 2 alone with the same netlist and trtol 1 finished without the repeat (code 12, residual -0.17 mV). The corners' samples were not run before CI; their figures are those of the CI run in the README.
 
+A 2 ns step limit, tried to shorten a CI run, is not usable: six samples of the CI run of commit 13cedb8 (typical, slow_cold and fast_hot, seeds 1 and 2) rerun at 2 ns gave other codes in four of them, residuals of 1.4 to 1.7 mV where 1 ns gave -0.62 to +0.19 mV, and one sample failed. The latch regeneration and the integration nodes need the 1 ns limit.
+
 The first-cut core (before the segmented DAC) left 7 of 30 typical residuals beyond 1 mV, because its offset moved by up to 1.2 mV between the two common modes; doc/notes/core.md gives the redesign.
