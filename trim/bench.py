@@ -131,34 +131,38 @@ class Session:
 
     def transient(self, stop_us):
         # Limit the step to 1 ns, because with 10 ns steps the integration can miss the latch regeneration and
-        # leave both outputs near 0.33 V. Retry once with a finer step, because a run that stops with a timestep
-        # too small often passes on another grid.
+        # leave both outputs near 0.33 V.
         self.runs += 1
         try:
             self.command(f"tran 1n {stop_us}u")
         except SimulationError as error:
-            if "too small" not in str(error):
-                raise
-            print(f"trim: run {self.runs} stopped with a timestep too small, retried with a 0.5 ns step", flush=True)
-            try:
-                self.command(f"tran 0.5n {stop_us}u")
-            except SimulationError as again:
-                # The operating point of this core needs ngspice's transient start when gmin and source
-                # stepping fail, and at trtol=1 that start can stop too. Run it once more at the default
-                # truncation tolerance, and say so.
-                if "Transient op failed" not in str(again):
-                    raise
-                print(f"trim: run {self.runs} lost its operating point at trtol=1, run at the default trtol", flush=True)
-                self.fallbacks += 1
-                self.command("option trtol=7")
-                try:
-                    self.command(f"tran 1n {stop_us}u")
-                finally:
-                    self.command("option trtol=1")
+            self.retry(error, stop_us)
         time = self.vector("time")
         if time[-1] < stop_us * 1e-6 * 0.999:
             raise SimulationError(f"the transient stopped at {time[-1]:.3g} s of {stop_us} us")
         return time
+
+    def retry(self, error, stop_us):
+        # A run that stops with a timestep too small often passes on a finer grid.
+        if "too small" not in str(error):
+            raise error
+        print(f"trim: run {self.runs} stopped with a timestep too small, retried with a 0.5 ns step", flush=True)
+        try:
+            self.command(f"tran 0.5n {stop_us}u")
+            return
+        except SimulationError as again:
+            if "Transient op failed" not in str(again):
+                raise
+
+        # The operating point of this core needs ngspice's transient start when gmin and source stepping fail,
+        # and at trtol=1 that start can stop too. Run it once more at the default truncation tolerance.
+        print(f"trim: run {self.runs} lost its operating point at trtol=1, run at the default trtol", flush=True)
+        self.fallbacks += 1
+        self.command("option trtol=7")
+        try:
+            self.command(f"tran 1n {stop_us}u")
+        finally:
+            self.command("option trtol=1")
 
     def values_between(self, time, name, start_us, stop_us):
         values = self.vector(name)

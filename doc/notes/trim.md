@@ -26,6 +26,8 @@ The procedure raises `TrimError` on a missing result, a wrong number of decision
 | test_crashed_run_fails | a comparator run that raises |
 | test_majority, test_run_count, test_levels_are_the_cells | vote, nine runs, the stub's level table |
 
+`tests/test_trim_bench.py` runs the bench's retries against a scripted session without ngspice: a run that passes is not repeated, a timestep too small is retried at 0.5 ns, a lost operating point runs once more at the default trtol and then restores trtol=1, and any other failure, a third failure or a transient that stops short fails.
+
 The stub's level table is the cell's at typical, typed in from the comparator bench (level_00 to level_31 at typical on the schematic, 0.28 V common mode, no mismatch; doc/notes/core.md).
 
 Run the tests from the project root with `python3 -m pytest tests`.
