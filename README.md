@@ -77,7 +77,7 @@ They are the logic's sequence and reset benches in Icarus, a short deck in which
 
 `make crossed` runs each block's shortest bench at four crossed corners (slow transistors at 0 C and 1.32 V, fast ones at 70 C and 1.08 V, and each process with the opposite passives), outside CI, and writes its figures to `build/crossed/figures.md`.
 
-The whole circuit holds 205 MOS instances: 60 in the rectifier, 5 in the clamp, 8 in the bias, 19 in the sensor, 16 in the timing cell, 81 in the sampling core and 16 in the kit inverters that drive the logic's outputs.
+The whole circuit holds 207 MOS instances: 60 in the rectifier, 5 in the clamp, 8 in the bias, 19 in the sensor, 16 in the timing cell, 83 in the sampling core and 16 in the kit inverters that drive the logic's outputs.
 
 The CI run of commit 13cedb8 took 7252 s (121 minutes) on this machine's 8 cores and 853 minutes of CPU (user and system time of `.ci/run`), with about 100 minutes of CPU of other simulations beside it; `signoff run` took 7177 s for its rows and 72 s for the faults, and `make test` about 15 minutes beside it. The critical path is the whole search from reset (78 minutes for 63.6 us at 120 ps). The CPU goes to the 12 whole-circuit step runs (about 330 minutes at 100 ps), the 90 trim samples (about 300 minutes, 1 ns steps) and the 35 rectifier truth runs (about 100 minutes at 50 ps). That run exceeded CI's 120-minute limit by a minute and misses the 75 minutes aimed at (`ci_wall_time` in `signoff/pending`). A 120 ps limit for the step runs and a 2 ns limit for the trim runs were measured and rejected, because both moved the figures they judge (`doc/notes/integration.md`, `doc/notes/trim.md`).
 

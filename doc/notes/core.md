@@ -15,11 +15,11 @@ The sampling core holds two samples of `sense` on 1 pF capacitors and compares t
 | cell | MOS instances |
 |---|---|
 | sample_hold | 14 |
-| comparator | 33 |
+| comparator | 35 |
 | trim_dac | 34 |
-| core | 81 |
+| core | 83 |
 
-The first cut had 45 instances in the core. The 36 added instances cost about 1 ms of CPU per time point in the whole-circuit runs (about 30 us per instance), roughly a fifth more than the first cut's 163 instances. Of them, 22 are the trim DAC's decoder (five inverters, two end-code chains of five and their two leakers), which are static but are evaluated at every time point.
+The first cut had 45 instances in the core. The 38 added instances (two of them the decision buffer) cost about 1 ms of CPU per time point in the whole-circuit runs (about 30 us per instance), roughly a fifth more than the first cut's 163 instances. Of them, 22 are the trim DAC's decoder (five inverters, two end-code chains of five and their two leakers), which are static but are evaluated at every time point.
 
 ## Sample and hold
 
@@ -64,6 +64,7 @@ The input pair stays saturated until the latch trips at every common mode from 0
 | MSr, MSs | lv NMOS 0.3u/0.13u | set devices, twice the latch pull-down |
 | MQp, MHp | lv PMOS 0.15u/1u | weak pull-ups of the decision latch |
 | MQn, MHn | lv NMOS 0.15u/0.13u | decision latch pull-downs, minimum |
+| MOp, MOn | lv PMOS 1u/0.13u, NMOS 0.5u/0.13u | output inverter from held_n, drives the decision pin's 1 pF and the logic in a few ns |
 
 Kit mismatch gives 2.2 mV um for the lv PMOS threshold and 3.9 mV um for the lv NMOS, so the input pair alone accounts for about 0.70 mV of offset sigma and MA and MB for about 2.3 mV before the integration gain. Every lv device sees at most vdd across its oxide.
 
@@ -115,6 +116,8 @@ The last two columns run the bench at the process corner with 27 C and 1.2 V (`-
 | comparator.level_runs | 179 | 186 | 179 | 179 | 179 |
 | wall time | 167 s | 166 s | 168 s | 148 s | 164 s |
 
+The table was run before the output buffer. With it, and with the latch held before each decision, the comparator bench at slow_cold and fast_hot gave the same decisions, regeneration times, offsets and levels, and a charge of 104 fC at slow_cold and 285 fC at fast_hot. The charge is lower because the +1 mV decision that it is measured on now starts with the latch already high, so the latch and the pin do not toggle.
+
 The offset at code 16 is half a fine step by design. The decisions at plus and minus 0.3 mV still come out right, but a larger step would turn them. The charge per decision stays below the 500 fC that 50 nA at 100 kHz allows, and 189 fC at typical is 19 nA.
 
 The fine range at slow_cold (0 C, 1.08 V) is 4.14 mV, short of 4.5 mV. The step follows n U_T, the pair's current and the unit's inverted charge, and between slow_cold and fast_hot these move it by a factor of 1.37 (0.286 mV average step against 0.393 mV largest step), while 14.5 steps of at most 0.4 mV allow a factor of 1.29 at most. Temperature alone gives 1.16 of it. The trim is made at 27 C and 1.2 V, where both ranges hold at every process corner (4.79 mV and 0.368 mV in the last two columns), and the corner residual then carries the drift of the correction that the offset budget holds.
@@ -144,7 +147,7 @@ Not run with this core before the CI run: the trim bench at slow_cold and fast_h
 
 ## Design notes
 
-- The decision latch first drove the `decision` port itself, through its weak pull-up (0.15u/1u). In the whole circuit the port carries the host pin's 1 pF (`benches/inc/pins.inc`), which that pull-up could not raise within the strobe, so the latch fell back to 0 when the strobe ended and every decision read as "probe better". The CI run of commit 13cedb8 showed it: search_step at typical and at fast_hot, -15 dBm, went 1 0 0 and 2 1 0 where the probe sat 15 to 18 mV below the start on the hold capacitors, and only the steps whose probe was better came out right. The comparator bench loaded the port with 20 fF and did not see it. The latch now drives an output inverter (MOp 1u, MOn 0.5u), and the comparator and trim benches load the port with the pin's 1 pF. The charge figure starts the latch high, so that the pin's charge, which is the host's load, stays out of it.
+- The decision latch first drove the `decision` port itself, through its weak pull-up (0.15u/1u). In the whole circuit the port carries the host pin's 1 pF (`benches/inc/pins.inc`), which that pull-up could not raise within the strobe, so the latch fell back to 0 when the strobe ended and every decision read as "probe better". The CI run of commit 13cedb8 showed it: search_step at typical and at fast_hot, -15 dBm, went 1 0 0 and 2 1 0 where the probe sat 15 to 18 mV below the start on the hold capacitors, and only the steps whose probe was better came out right. The comparator bench loaded the port with 20 fF and did not see it. The latch now drives an output inverter (MOp 1u, MOn 0.5u), and the comparator and trim benches load the port with the pin's 1 pF. The comparator bench starts each decision from the opposite state, so that the latch and the buffer must turn the pin both ways, except the +1 mV run at 0.25 V, which starts high so that the pin's charge, the host's load, stays out of the charge figure.
 - The operating point of `sample_hold` alone does not converge (gmin and source stepping fail), because a held node connects to nothing but its off switch. A 10 Tohm shunt on ha and hb alone was enough to make it converge, so the held nodes and not the boost nodes were the cause. With the comparator attached, the operating point of the core converged at once with no option, at typical with clk high and low and sense at 0.05 and 0.45 V, and every bench now runs without `.option rshunt`. The boost nodes have DC paths through their select logic.
 - With a 10 ns step limit the transient missed the latch regeneration and left both outputs near 0.33 V for the whole strobe. The trim bench now limits the step to 1 ns.
 - The first cut's window term was not the input pair's current factor. With mismatch on one device group at a time (15 samples at typical), the pair moved the offset by at most 0.14 mV between 0.05 and 0.45 V, and the latch PMOS by up to 2.6 mV. In that flipped StrongARM the integration nodes had to rise to the latch PMOS threshold, about 0.55 V, while the tail sat only 0.5 V above a 0.05 V input, so the pair left saturation before the latch tripped, and the gain from the latch to the input fell from 9.1 at 0.45 V to 2.6 at 0.05 V. Larger latch devices or a lower latch threshold did not close the gap. A latch driven from the integration nodes through long NMOS devices (MA, MB) trips near 0.3 V, keeps the gain within 3% over the window and was kept.
