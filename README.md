@@ -17,7 +17,7 @@ didymorect is a 915 MHz RF energy-harvesting macro on IHP SG13G2. Twelve Dickson
 
 ## Results
 
-The rows are the specification's, judged by `signoff run signoff/didymorect.toml` in clean-clone CI runs on this machine (`.ci/run`), on the schematics with estimated wire loads. A dash marks a part that is not built. The figures come from the run of commit 13cedb8 (7252 s), whose blocks are those of this commit except for the comparator's output buffer.
+The rows are the specification's, judged by `signoff run signoff/didymorect.toml` in clean-clone CI runs on this machine (`.ci/run`), on the schematics with estimated wire loads. A dash marks a part that is not built. The figures come from the run of commit b62b227 (6272 s), whose circuits are those of this commit.
 
 | row | limit | worst figure | corner of the worst | from |
 |---|---|---|---|---|
@@ -26,16 +26,16 @@ The rows are the specification's, judged by `signoff run signoff/didymorect.toml
 | bias start-up, slower of power-down, all-zero and power-up starts | at most 5 us | 4.06 us | slow_cold | schematic |
 | sensor loop phase margin at 2 and 150 uA | at least 45 deg | 62.5 deg | slow_cold, 2 uA | schematic |
 | hold droop over 20 us at 70 C | within 0.5 mV | -0.34 mV | fast_hot | schematic (layout not drawn) |
-| trimmed offset at typical, 30 samples | within 1 mV | -0.44 mV | typical, sample 29 | schematic (layout not drawn) |
-| trimmed offset at every corner, 90 samples | within 2 mV | -1.29 mV | slow_cold, sample 3 | schematic (layout not drawn) |
-| search step at -15 and -5 dBm | correct | failed, see below | every corner | schematic with the logic |
-| whole search from reset at -10 dBm | at least 92% | 48.2%, see below | typical | schematic with the logic |
+| trimmed offset at typical, 30 samples | within 1 mV | -0.35 mV | typical, sample 11 | schematic (layout not drawn) |
+| trimmed offset at every corner, 90 samples | within 2 mV | -0.64 mV | fast_hot, sample 4 | schematic (layout not drawn) |
+| search step at -15 and -5 dBm | correct | correct at every corner and power (11 runs, one not judged) | every corner | schematic with the logic |
+| whole search from reset at -10 dBm | at least 92% | 100% (0 0 1 2 3 4 4, as the ideal search) | typical | schematic with the logic |
 | logic reset test, unknown outputs | 0 | 0 | | Icarus |
 | logic routed, violations | 0 | 0 | | stock OpenROAD flow |
 | logic setup and hold slack with a 5% derate | at least 0 ns | hold 0.080 ns | fast | stock OpenROAD flow |
 | accuracy at -15, -10, -5 dBm, model against transistors, logic bench | | - | | model not built |
 
-In the run of commit 13cedb8 the three search rows failed (step decisions wrong at typical and fast_hot, whole search 48.2%). The decision latch drove the decision pin's 1 pF through its weak pull-up and could not raise it, so every decision read as "probe better" (`doc/notes/core.md`). The comparator now drives the pin through an output inverter, and the comparator and trim benches load the pin with 1 pF. The search rows have not yet been run on this commit in CI.
+An earlier CI run (commit 13cedb8) failed the three search rows: the decision latch drove the decision pin's 1 pF through its weak pull-up and could not raise it, so every decision read as "probe better" (`doc/notes/core.md`). The comparator now drives the pin through an output inverter, and the comparator and trim benches load the pin with 1 pF. The search runs are listed in `doc/notes/search.md`.
 
 Block figures that no row holds, all from the schematics:
 
@@ -48,7 +48,7 @@ Block figures that no row holds, all from the schematics:
 | tracking capacitor settled from 0.4 V above and from vss in 5 us, every corner | within 0.32 mV | settle in `make test` |
 | clamp voltage at 300 uA | 1.37 V typical, 1.56 V slow_cold (open) | clamp in `make test` |
 | highest lv oxide voltage at -5 dBm, fast_hot | 1.47 V | stress in `make test` |
-| untrimmed offset sigma, 30 samples at typical, slow_cold, fast_hot | 0.69, 0.65, 0.77 mV | trim in the CI run of commit 13cedb8 |
+| untrimmed offset sigma, 30 samples at typical, slow_cold, fast_hot | 0.70, 0.72, 0.80 mV | trim in the CI run of commit b62b227 |
 | trim DAC levels at typical: fine steps, fine range, coarse range | at most 0.36 mV, +-5.1 mV, +-36.2 mV | comparator bench, `doc/notes/core.md` |
 | trim DAC fine range at slow_cold | +-4.14 mV (open, plan 4.5 mV) | comparator in `make test` |
 | comparator regeneration, slowest, slow_cold | 48 ns | comparator bench |
@@ -79,7 +79,7 @@ They are the logic's sequence and reset benches in Icarus, a short deck in which
 
 The whole circuit holds 207 MOS instances: 60 in the rectifier, 5 in the clamp, 8 in the bias, 19 in the sensor, 16 in the timing cell, 83 in the sampling core and 16 in the kit inverters that drive the logic's outputs.
 
-The CI run of commit 13cedb8 took 7252 s (121 minutes) on this machine's 8 cores and 853 minutes of CPU (user and system time of `.ci/run`), with about 100 minutes of CPU of other simulations beside it; `signoff run` took 7177 s for its rows and 72 s for the faults, and `make test` about 15 minutes beside it. The critical path is the whole search from reset (78 minutes for 63.6 us at 120 ps). The CPU goes to the 12 whole-circuit step runs (about 330 minutes at 100 ps), the 90 trim samples (about 300 minutes, 1 ns steps) and the 35 rectifier truth runs (about 100 minutes at 50 ps). That run exceeded CI's 120-minute limit by a minute and misses the 75 minutes aimed at (`ci_wall_time` in `signoff/pending`). A 120 ps limit for the step runs and a 2 ns limit for the trim runs were measured and rejected, because both moved the figures they judge (`doc/notes/integration.md`, `doc/notes/trim.md`).
+A clean-clone CI run of commit b62b227 took 6272 s on this machine's 8 cores, alone, and 743 minutes of CPU (user and system time of `.ci/run`). `signoff run` took 5804 s for its rows, and `make test` 8 minutes beside it. The critical path is the whole search from reset (73 minutes for 63.6 us at 120 ps). The CPU goes to the 11 whole-circuit step runs (about 300 minutes at 100 ps), the 90 trim samples (about 280 minutes, 1 ns steps) and the 35 rectifier truth runs (about 100 minutes at 50 ps). The run stays under CI's 120-minute limit but misses the 75 minutes aimed at (`ci_wall_time` in `signoff/pending`). A 120 ps limit for the step runs and a 2 ns limit for the trim runs were measured and rejected, because both moved the figures they judge (`doc/notes/integration.md`, `doc/notes/trim.md`). The verdict of that run was SIGNOFF OPEN, with faults 4 of 4 caught (455 s) and make test 97 passed, 0 failed.
 
 ## Project layout
 

@@ -33,18 +33,21 @@ Trapezoidal integration with a 100 ps step limit, chosen on the ratio of neighbo
 
 ## Results
 
-Runs of `signoff sim signoff/didymorect.toml BENCH` on the schematics, one corner and power at a time, outside CI. The search_whole run used the first-cut sensor and core with the one-threshold bridge (commit 81d80a8). The search_step runs used the sensor with its slew boost, the first-cut core, the worst hold start and the early clock pulse (commit cfba7b1).
+Runs of `signoff run signoff/didymorect.toml` in the clean-clone CI run of commit b62b227 on this machine, on the schematics (the comparator with its output buffer). The held voltages are those just before the decision's clock edge at 16 us; ha holds the start and hb the probe.
 
-| bench | corner | power | pair and ratio | whole circuit | ideal | result | wall time |
-|---|---|---|---|---|---|---|---|
-| search_whole | typical | -10 dBm | | 0 0 1 2 3 4 4 | 0 0 1 2 3 4 4 | 100% delivered | 71 min |
-| search_step, from_upper | typical | -15 dBm | 0 and 1, 1.670 | 1 0 2 | 1 0 2 | correct | 27 min |
-| search_step, from_lower | typical | -15 dBm | | 0 1 2 | 0 1 2 | correct | |
-| search_step, from_upper | slow_cold | -15 dBm | 2 and 3, 1.306 | 3 2 1 | 3 2 1 | correct | 27 min |
-| search_step, from_lower | slow_cold | -15 dBm | | 2 1 0 | 2 1 3 | not judged (pair 2 and 1 under 15%) | |
-| search_step, both | fast_hot | -15 dBm | 1 and 2, 1.218 | 2 1 3 and 1 0 2 | 2 1 3 and 1 0 2 | correct | 31 min |
-| search_step, both | typical | -5 dBm | 2 and 3, 1.283 | 3 2 4 and 2 1 3 | 3 2 4 and 2 1 3 | correct | 41 min |
-| search_step, both | slow_cold | -5 dBm | 2 and 3, 1.280 | 3 2 4 and 2 1 3 | 3 2 4 and 2 1 3 | correct | 41 min |
-| search_step, both | fast_hot | -5 dBm | 2 and 3, 1.283 | 3 2 4 and 2 1 3 | 3 2 4 and 2 1 3 | correct | 41 min |
+| bench | corner | power | pair and ratio | whole circuit | ideal | result | ha, hb at 16 us | wall time |
+|---|---|---|---|---|---|---|---|---|
+| search_whole | typical | -10 dBm | | 0 0 1 2 3 4 4 | 0 0 1 2 3 4 4 | 100% delivered | | 73 min |
+| search_step, from_upper | typical | -15 dBm | 0 and 1, 1.670 | 1 0 2 | 1 0 2 | correct | 0.2080, 0.1930 V | 44 min |
+| search_step, from_lower | typical | -15 dBm | | 0 1 2 | 0 1 2 | correct | 0.1913, 0.2097 V | 43 min |
+| search_step, from_upper | slow_cold | -15 dBm | 2 and 3, 1.306 | 3 2 1 | 3 2 1 | correct | 0.2718, 0.2842 V | 42 min |
+| search_step, from_lower | slow_cold | -15 dBm | | not run | 2 1 3 | pair 2 and 1 under 15%, not judged | | |
+| search_step, from_upper | fast_hot | -15 dBm | 1 and 2, 1.218 | 2 1 3 | 2 1 3 | correct | 0.1466, 0.1411 V | 44 min |
+| search_step, from_lower | fast_hot | -15 dBm | | 1 0 2 | 1 0 2 | correct | 0.1387, 0.1201 V | 44 min |
+| search_step, both | typical | -5 dBm | 2 and 3, 1.282 | 3 2 4 and 2 1 3 | 3 2 4 and 2 1 3 | correct | | 45 min |
+| search_step, both | slow_cold | -5 dBm | 2 and 3, 1.280 | 3 2 4 and 2 1 3 | 3 2 4 and 2 1 3 | correct | | 46 min |
+| search_step, both | fast_hot | -5 dBm | 2 and 3, 1.283 | 3 2 4 and 2 1 3 | 3 2 4 and 2 1 3 | correct | | 46 min |
 
-The wall times include the rectifier runs and were taken with 5 to 14 other simulations on the machine's 8 cores. Before the early clock pulse, the slow_cold -15 dBm run from_upper decided wrongly (3 2 4 against 3 2 1): the starting capacitor began at 0.45 V with no falling clock edge to boost its switch and still held 0.439 V at the first edge, with sense at 0.271 V.
+The wall times were taken with the rest of the CI run on the machine's 8 cores, the step runs at a lower priority. The closest decision, at fast_hot and -15 dBm from configuration 2, compared 5.5 mV on the hold capacitors.
+
+In the CI run of commit 13cedb8, before the output buffer, the same held voltages gave the wrong decision wherever the probe was worse (typical -15 dBm from 1, fast_hot -15 dBm from both ends, every -5 dBm case), because the decision latch could not raise the pin (`doc/notes/core.md`), and the whole search went 0 0 1 2 1 1 1 (48.2%).
