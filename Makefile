@@ -52,3 +52,6 @@ test: all
 
 clean:
 	rm -rf build
+
+# drawn core: layout, DRC, LVS and snapshots
+include layout/layout.mk

@@ -2,43 +2,58 @@
 
 source [file join [file dirname [info script]] figures.tcl]
 
-# Each bench takes its corners one after the other, because one signoff sim over several
-# corners refuses a deck that does not use the supply those corners set. The next run of a
-# bench empties its folder, so each corner's run is copied to build/design first.
+# Start one signoff sim of a bench at one corner and one point, in an output folder of its own, so that every
+# corner runs side by side. Returns the channel of the run.
+proc start_sim {config name corner point out} {
+    set command [list signoff sim $config $name --corner $corner -j 1 --out $out]
+    if {[llength $point]} {
+        lappend command --at [lindex $point 0]=[lindex $point 1]
+    }
+    file delete -force $out
+    return [open [concat | $command 2>@1] r]
+}
+
+# Folder of the one bench run that start_sim left in its output folder. signoff names it after the corner and
+# the point as it formats them (2 as 2.0), so it is found rather than rebuilt.
+proc run_folder {out name} {
+    set folders [glob -nocomplain -type d -directory [file join $out spec $name] *]
+    if {[llength $folders] != 1} {
+        error "expected one run of $name in $out, found [llength $folders]"
+    }
+    return [lindex $folders 0]
+}
+
+# Start every bench at its corners, side by side.
 proc start_benches {corners} {
     global channel
     dict for {name list} $corners {
         puts "design: signoff sim $name at [join $list {, }]"
-        set runs [lmap corner $list {
-            set folder build/signoff/didymorect.sim.$name/spec/$name/$corner
-            set keep build/design/$name
-            format "signoff sim signoff/didymorect.toml %s --corner %s && mkdir -p %s && rm -rf %s/%s && cp -r %s %s/" \
-                $name $corner $keep $keep $corner $folder $keep
-        }]
-        set channel($name) [open [list | sh -c "set -e; [join $runs {; }]" 2>@1] r]
+        foreach corner $list {
+            set channel($name,$corner) [start_sim signoff/didymorect.toml $name $corner {} [file join build design $name $corner]]
+        }
     }
     flush stdout
 }
 
-# Wait for one bench and return its figures at a corner as a dict.
+# Wait for one bench at a corner and return its figures as a dict.
 proc bench {name corner} {
     global output
-    bench_wait $name
-    return [parse $name $corner $output($name)]
+    bench_wait $name $corner
+    return [parse $name $corner $output($name,$corner)]
 }
 
-# Wait for one bench and return every figure its deck printed at a corner, from its log.
+# Wait for one bench at a corner and return every figure its deck printed, from its log.
 proc bench_log {name corner} {
-    bench_wait $name
-    return [read_figures [file join build design $name $corner run.log]]
+    bench_wait $name $corner
+    return [read_figures [file join [run_folder [file join build design $name $corner] $name] run.log]]
 }
 
-proc bench_wait {name} {
+proc bench_wait {name corner} {
     global channel output
-    if {![info exists output($name)]} {
-        set output($name) [read $channel($name)]
-        if {[catch {close $channel($name)} message]} {
-            error "signoff sim $name failed: $message\n$output($name)"
+    if {![info exists output($name,$corner)]} {
+        set output($name,$corner) [read $channel($name,$corner)]
+        if {[catch {close $channel($name,$corner)} message]} {
+            error "signoff sim $name at $corner failed: $message\n$output($name,$corner)"
         }
     }
 }

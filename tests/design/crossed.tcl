@@ -2,7 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
-source [file join $root tests design figures.tcl]
+source [file join $root tests design bench.tcl]
 
 set config signoff/crossed.toml
 set corners {slow_cold_high fast_hot_low slow_passives_fast fast_passives_slow}
@@ -54,20 +54,20 @@ set checks {
     }
 }
 
-# Run every bench's points one after the other, and the benches side by side. The next run of a
-# bench empties its folder, so each run is copied to build/crossed first.
+# Output folder of one bench at one corner and point.
+proc out_folder {bench corner point} {
+    return [file join build crossed runs $bench [join [list $corner {*}$point] _]]
+}
+
+# Start every point of a bench at every corner, side by side.
 proc start {bench points} {
     global config corners channel
-    set runs {}
     foreach point $points {
-        set at [expr {[llength $point] ? "--at [lindex $point 0]=[lindex $point 1]" : ""}]
         foreach corner $corners {
-            set folder [expr {[llength $point] ? "${corner}_[join $point _]" : $corner}]
-            lappend runs "signoff sim $config $bench --corner $corner $at && mkdir -p build/crossed/$bench && rm -rf build/crossed/$bench/$folder && cp -r build/signoff/crossed.sim.$bench/spec/$bench/$folder build/crossed/$bench/"
+            set channel($bench,$corner,$point) [start_sim $config $bench $corner $point [out_folder $bench $corner $point]]
         }
     }
     puts "crossed: $bench at [join $corners {, }]"
-    set channel($bench) [open [list | sh -c "set -e; [join $runs {; }]" 2>@1] r]
 }
 
 # Take the benches named on the command line, or every bench.
@@ -93,11 +93,14 @@ set failed 0
 set misses 0
 set table "| bench | corner | figure | value | limit | from | verdict |\n|---|---|---|---|---|---|---|\n"
 dict for {bench list} $points {
-    set output [read $channel($bench)]
-    if {[catch {close $channel($bench)} message]} {
-        puts "crossed: $bench failed: $message\n$output"
-        incr failed
-        continue
+    foreach point $list {
+        foreach corner $corners {
+            set output [read $channel($bench,$corner,$point)]
+            if {[catch {close $channel($bench,$corner,$point)} message]} {
+                puts "crossed: $bench at $corner $point failed: $message\n$output"
+                incr failed
+            }
+        }
     }
     puts "crossed: $bench done"
     foreach {name point tests} $checks {
@@ -105,9 +108,8 @@ dict for {bench list} $points {
             continue
         }
         foreach corner $corners {
-            set folder [expr {[llength $point] ? "${corner}_[join $point _]" : $corner}]
-            set log [file join build crossed $bench $folder run.log]
-            if {[catch {read_figures $log} figures]} {
+            set folder [join [list $corner {*}$point] _]
+            if {[catch {read_figures [file join [run_folder [out_folder $bench $corner $point] $bench] run.log]} figures]} {
                 puts "crossed: $bench at $folder: $figures"
                 incr failed
                 continue

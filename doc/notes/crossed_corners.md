@@ -9,7 +9,7 @@ The locked corners pair slow transistors with slow passives at the cold end and 
 | slow_passives_fast | ss | bcs | 0 C | 1.08 V |
 | fast_passives_slow | ff | wcs | 70 C | 1.32 V |
 
-`tests/design/crossed.tcl` runs each bench's corners one after the other and the benches side by side, judges the figures against the specification's rows and the plan's budgets, prints every figure and writes `build/crossed/figures.md`. A bench that does not run, or a figure that is missing or garbled, makes it exit with an error. `tclsh tests/design/crossed.tcl BENCH ...` runs only the named benches.
+`tests/design/crossed.tcl` runs every bench at every corner side by side, each `signoff sim` in an output folder of its own under `build/crossed/runs`, judges the figures against the specification's rows and the plan's budgets, prints every figure and writes `build/crossed/figures.md`. A bench that does not run, or a figure that is missing or garbled, makes it exit with an error. `tclsh tests/design/crossed.tcl BENCH ...` runs only the named benches.
 
 | bench | checks |
 |---|---|
@@ -27,15 +27,36 @@ The locked corners pair slow transistors with slow passives at the cold end and 
 
 ## Results
 
-Only the timing cell has been run at the crossed corners so far (`tclsh tests/design/crossed.tcl timing` with the cells of commit b62b227, schematic). Every budget is met:
+Every bench was run at every crossing by `make crossed` with the cells of commit 42817e6 on the schematics (9 minutes of wall time and 46 minutes of CPU on this machine, with one search step run beside it). Every row is met. Ten of the plan's budgets are missed, in three blocks.
 
-| corner | lclk delay | lclk edges per clk edge | strobe with the bias off | strobe width | strobe delay | average current |
-|---|---|---|---|---|---|---|
-| slow_cold_high | 713 ns | 1 | 0.58 mV | 121 ns | 111 ns | 25.3 nA |
-| fast_hot_low | 326 ns | 1 | 0.44 mV | 75 ns | 46 ns | 26.6 nA |
-| slow_passives_fast | 395 ns | 1 | 0.55 mV | 83 ns | 97 ns | 16.7 nA |
-| fast_passives_slow | 595 ns | 1 | 0.35 mV | 109 ns | 55 ns | 45.9 nA |
+| figure | slow_cold_high | fast_hot_low | slow_passives_fast | fast_passives_slow | limit |
+|---|---|---|---|---|---|
+| bias start-up, slowest start | 3.68 us | 3.08 us | 3.29 us | 3.51 us | 5 us (row) |
+| sensor loop phase margin at 2 uA | 62.8 deg | 82.7 deg | 62.4 deg | 85.3 deg | 45 deg (row) |
+| sensor loop phase margin at 150 uA | 70.4 deg | 83.5 deg | 69.5 deg | 86.5 deg | 45 deg (row) |
+| hold droop over 20 us at 70 C | -0.025 mV | -0.337 mV | -0.032 mV | -0.277 mV | 0.5 mV (row) |
+| sensitivity, current at -13 dBm | 5.28 uA | 9.87 uA | 5.28 uA | 9.78 uA | 1 uA (row) |
+| lclk delay | 713 ns | 326 ns | 395 ns | 595 ns | 250 to 800 ns |
+| lclk edges per clk edge, wrong logic steps | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
+| strobe width | 121 ns | 75 ns | 83 ns | 109 ns | 30 to 200 ns |
+| sense at 2 and 150 uA | 0.304, 0.446 V | 0.111, 0.296 V | 0.298, 0.438 V | 0.127, 0.316 V | 0.05 to 0.45 V |
+| sense step per 15%, smallest | 4.18 mV | 5.08 mV | 4.18 mV | 5.12 mV | 3.6 mV |
+| sensor drop, largest | 16.2 mV | 14.9 mV | 18.8 mV | 11.0 mV | 20 mV |
+| tracking capacitor error, worst of six | -0.12 mV | -0.27 mV | 0.05 mV | **-2.24 mV** | 0.5 mV |
+| switch resistance, cascade | 267 ohm | 243 ohm | 884 ohm | 160 ohm | 1000 ohm |
+| switch leakage | 0.16 nA | **13.6 nA** | 0.16 nA | 9.1 nA | 10 nA |
+| clamp voltage at 300 uA | **1.559 V** | 1.115 V | **1.559 V** | 1.115 V | 1.4 V |
+| clamp current at 1.0 V | 3.7 nA | 14.9 nA | 3.7 nA | 14.9 nA | 20 nA |
+| comparator wrong decisions, levels monotonic | 0, yes | 0, yes | 0, yes | 0, yes | 0, yes |
+| trim fine step, largest | 0.355 mV | 0.355 mV | 0.294 mV | 0.393 mV | 0.4 mV |
+| trim fine range, smaller side | 5.08 mV | 5.05 mV | **4.18 mV** | 5.58 mV | 4.5 mV |
+| trim coarse range, smaller side | 36.5 mV | 35.4 mV | 30.9 mV | 38.5 mV | 20 mV |
+
+What failed:
+
+- **Tracking capacitor at fast_passives_slow** (ff, wcs, 70 C, 1.32 V). From 0.4 V above, every current ends about 2 mV low, and from vss 0.48 to 1.38 mV low. A run at 2 uA with a 14 us window (private deck from the settle bench, schematic) shows why. The slew boost fires late, about 1 to 1.5 us after the edge, because pull_up_copy starts at the high supply and the boost's trip current (a fifth of a bias unit) is low with the slow resistors. The boost then carries sense 20 mV below its operating point at 3 us, and the loop pulls it back up with a time constant of about 1.1 us: -7.3 mV at 4 us, -1.94 mV at 5.5 us (the end of the window), -0.24 mV at 8 us and -0.02 mV at 11 us. This is the same overshoot that the mismatch runs showed (`sensor_settle_mismatch`), and it needs the boost to turn off before sense reaches its operating point. It is listed in `signoff/pending`.
+- **Switch leakage at fast_hot_low**, 13.6 nA against the plan's 10 nA, at ff, 70 C and 1.08 V. It is 9.1 nA at fast_passives_slow and within budget at the locked corners. Its cause has not been looked into yet, and it is listed in `signoff/pending`.
+- **Clamp voltage** at both slow crossings, 1.559 V, as at slow_cold (`clamp_limit`). The clamp runs on vstore alone, so the supply does not move it.
+- **Trim fine range** at slow_passives_fast, 4.18 mV, as at slow_cold (`trim_fine_range`), because the step follows n U_T and the pair's current.
 
 The lclk delay is set by an RC delay and follows the resistor corner more than the transistors: fast transistors with slow passives give 595 ns, and slow transistors with fast passives 395 ns. The slowest strobe (slow_cold_high) ends 232 ns after its clock edge, so in the trim bench the strobe after the 0.75 us edge ends by 0.98 us, and that bench reads its decision at 1.05 us.
-
-The other ten benches have not been run at these corners yet; `crossed_corners` in `signoff/pending` keeps the item open.
