@@ -10,7 +10,9 @@ from trim.procedure import CODES, TrimError, trim
 
 TRIM_SUPPLY = 1.2
 TRIM_TEMP = 27
-STROBES = 3
+# Transient runs are noiseless, so repeated strobes at one code decide alike. The tester's majority of
+# several strobes stays in the procedure, and the bench takes one strobe a code.
+STROBES = 1
 COMMON_MODES = (0.05, 0.45)
 FORCE_OHMS = 1000
 PERIOD = 0.5
@@ -327,11 +329,12 @@ def main():
 
     # measure at the corner
     bench.condition(supply, temp)
-    untrimmed = measure_offset(bench, CODES // 2, 0.25, [(8e-3, 6), (30e-3, 8)])
+    # Bisect within a span that holds nearly every sample, and widen it only for a sample beyond.
+    untrimmed = measure_offset(bench, CODES // 2, 0.25, [(4e-3, 5), (30e-3, 8)])
     print(f"trim: untrimmed offset {untrimmed * 1e3:.3f} mV at code {CODES // 2}", flush=True)
     residuals = []
     for common_mode in COMMON_MODES:
-        residual = measure_offset(bench, result.code, common_mode, [(2e-3, 5), (16e-3, 8)])
+        residual = measure_offset(bench, result.code, common_mode, [(1e-3, 4), (16e-3, 8)])
         print(f"trim: residual {residual * 1e3:.3f} mV at {common_mode} V", flush=True)
         residuals.append(residual)
     worst = max(residuals, key=abs)

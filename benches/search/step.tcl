@@ -15,52 +15,37 @@ dict for {cfg current} $currents {
     search::say "configuration $cfg ([lindex $search::stages $cfg] stages): $current uA"
 }
 
-# pair closest above the step limit, started from each end
+# pair closest above the step limit
 lassign [search::choose_pair $currents] lower upper ratio
 search::say "pair $lower and $upper, ratio [format %.3f $ratio]"
-set ideal_down [search::ideal_sequence $upper $currents 3]
-set ideal_up [search::ideal_sequence $lower $currents 3]
-set orders [expr {1 + ($lower == 0)}]
 
-# both runs in parallel, each from the worst state an earlier search can leave: the hold
-# capacitor of the worse of start and probe at the top of the sense window, the other at
-# the bottom
-set jobs [dict create]
-foreach {name start ideal} [list from_upper $upper $ideal_down from_lower $lower $ideal_up] {
-    # skip a run whose decision the row does not judge
-    lassign [search::judge $ideal $ideal $currents] ok count why
-    if {$count == 0} {
-        search::say "$name: not run, $why"
-        continue
-    }
-    set holds [search::worst_holds [lindex $ideal 0] [lindex $ideal 1] $currents]
-    search::say "$name: hold capacitors start at $holds"
-    set dir [file join $env(SIGNOFF_DIR) $name]
-    file mkdir $dir
-    search::write_file [file join $dir run.sp] [search::whole_deck $start $prf_dbm [llength $ideal] $trim_code $holds]
-    dict set jobs $name $dir
+# The search probes the lower neighbour first, so a start at the upper end decides exactly this pair. A start at
+# the lower end would decide a farther pair, and is left out to keep CI within its time.
+set ideal [search::ideal_sequence $upper $currents 3]
+lassign [search::judge $ideal $ideal $currents] ok count why
+if {$count == 0} {
+    search::say "from_upper: $why"
+    puts "pair_ratio = [format %.4f $ratio]"
+    puts "decisions_judged = 0"
+    puts "correct = 0"
+    exit 0
 }
+
+# start from the worst state an earlier search can leave: the hold capacitor of the worse of start and probe at
+# the top of the sense window, the other at the bottom
+set holds [search::worst_holds [lindex $ideal 0] [lindex $ideal 1] $currents]
+search::say "from_upper: hold capacitors start at $holds"
+set dir [file join $env(SIGNOFF_DIR) from_upper]
+file mkdir $dir
+search::write_file [file join $dir run.sp] [search::whole_deck $upper $prf_dbm [llength $ideal] $trim_code $holds]
+set jobs [dict create from_upper $dir]
 set logs [search::run_all $jobs [dict keys $jobs]]
 
-# every judged decision right, and at least one judged
-set correct 1
-set judged 0
-foreach {name ideal} [list from_upper $ideal_down from_lower $ideal_up] {
-    if {![dict exists $logs $name]} {
-        continue
-    }
-    set actual [search::whole_sequence [dict get $logs $name] [llength $ideal] $vdd]
-    lassign [search::judge $actual $ideal $currents] ok count why
-    search::say "$name: whole circuit $actual, ideal $ideal: $why"
-    set correct [expr {$correct && $ok}]
-    incr judged $count
-}
-if {$judged == 0} {
-    search::say "no decision was judged"
-    set correct 0
-}
+# the decision on the pair
+set actual [search::whole_sequence [dict get $logs from_upper] [llength $ideal] $vdd]
+lassign [search::judge $actual $ideal $currents] correct judged why
+search::say "from_upper: whole circuit $actual, ideal $ideal: $why"
 
 puts "pair_ratio = [format %.4f $ratio]"
-puts "pair_orders = $orders"
 puts "decisions_judged = $judged"
 puts "correct = $correct"

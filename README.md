@@ -25,9 +25,9 @@ The rows are the specification's, judged by `signoff run signoff/didymorect.toml
 | supply current of bias, sensor, timing, sample-and-hold, comparator | at most 0.4 uA | 0.140 uA | typical only | schematic |
 | bias start-up, slower of power-down, all-zero and power-up starts | at most 5 us | 4.06 us | slow_cold | schematic |
 | sensor loop phase margin at 2 and 150 uA | at least 45 deg | 62.5 deg | slow_cold, 2 uA | schematic |
-| hold droop over 20 us at 70 C | within 0.5 mV | -0.34 mV | fast_hot | schematic (layout not drawn) |
-| trimmed offset at typical, 30 samples | within 1 mV | -0.35 mV | typical, sample 11 | schematic (layout not drawn) |
-| trimmed offset at every corner, 90 samples | within 2 mV | -0.64 mV | fast_hot, sample 4 | schematic (layout not drawn) |
+| hold droop over 20 us at 70 C | within 0.5 mV | -0.34 mV | fast_hot | schematic (layout drawn, not extracted) |
+| trimmed offset at typical, 30 samples | within 1 mV | -0.35 mV | typical, sample 11 | schematic (layout drawn, not extracted) |
+| trimmed offset at every corner, 90 samples | within 2 mV | -0.64 mV | fast_hot, sample 4 | schematic (layout drawn, not extracted) |
 | search step at -15 and -5 dBm | correct | correct at every corner and power (11 runs, one not judged) | every corner | schematic with the logic |
 | whole search from reset at -10 dBm | at least 92% | 100% (0 0 1 2 3 4 4, as the ideal search) | typical | schematic with the logic |
 | logic reset test, unknown outputs | 0 | 0 | | Icarus |
@@ -53,7 +53,7 @@ Block figures that no row holds, all from the schematics:
 | trim DAC fine range at slow_cold | +-4.14 mV (open, plan 4.5 mV) | comparator in `make test` |
 | comparator regeneration, slowest, slow_cold | 48 ns | comparator bench |
 
-A schematic figure comes from ngspice on the xschem netlists with the kit's junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the real-number model does not exist yet. Every row that is not met, and every part that is not built, is listed in `signoff/pending` with its reason.
+A schematic figure comes from ngspice on the xschem netlists with the kit's junction areas and estimated wire loads. The core's cells are drawn but not yet extracted, so no figure comes from an extracted layout, and the real-number model does not exist yet. Every row that is not met, and every part that is not built, is listed in `signoff/pending` with its reason.
 
 ## Using it
 
@@ -75,7 +75,11 @@ make test
 
 They are the logic's sequence and reset benches in Icarus, a short deck in which the timing cell's lclk and slow ramps clock the logic through its input bridge, the tests of the search and flow measurements, the block budgets that no specification row holds (stress, clamp, switches, timing, sensor and tracking-capacitor settling at every corner, comparator decisions into the pin's 1 pF and the trim DAC's levels at slow_cold and fast_hot), the tests of the figure reader, and the trim procedure's tests. `.ci/run` installs what is missing, builds every netlist and the logic from source, runs `make test` beside `signoff run signoff/didymorect.toml`, prints `signoff/pending`, and ends with a line `N passed, N failed`. `signoff run` also applies four planted faults (a start-up capacitor on the wrong node, a reversed probe phase in the logic, a two-threshold logic bridge, and a decision latch that drives the pin without its buffer) and checks that each is caught.
 
-`make crossed` runs each block's shortest bench at four crossed corners (slow transistors at 0 C and 1.32 V, fast ones at 70 C and 1.08 V, and each process with the opposite passives), outside CI, and writes its figures to `build/crossed/figures.md`.
+`make crossed` runs each block's shortest bench at four crossed corners (slow transistors at 0 C and 1.32 V, fast ones at 70 C and 1.08 V, and each process with the opposite passives), outside CI, and writes its figures to `build/crossed/figures.md`. Every row is met there, and the misses of the plan's budgets are in `doc/notes/crossed_corners.md` and `signoff/pending`.
+
+`make layout` draws the sampling core's three cells (comparator, trim_dac and sample_hold) with `layout/core.tcl` in Magic, runs the kit's KLayout DRC deck on one thread and netgen LVS against the schematics, and writes snapshots, all into `build/layout/`. It runs outside CI, and the rows still use the schematics (`doc/notes/layout.md`).
+
+![comparator layout](doc/figures/comparator_layout.png)
 
 The whole circuit holds 207 MOS instances: 60 in the rectifier, 5 in the clamp, 8 in the bias, 19 in the sensor, 16 in the timing cell, 83 in the sampling core and 16 in the kit inverters that drive the logic's outputs.
 
@@ -91,6 +95,7 @@ A clean-clone CI run of commit b62b227 took 6272 s on this machine's 8 cores, al
 | flow | the logic's configuration for the kit's stock OpenROAD flow |
 | benches | ngspice decks, shared bench includes, the search and flow bench scripts (Tcl) and the ideal-plant logic bench |
 | trim | trim procedure and its command bench (Python) |
+| layout | the core's Magic script, its LVS script and snapshot script, and their make targets |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | project tests, test cases and planted faults |
 | doc | design review and the design notes of each block |

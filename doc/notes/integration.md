@@ -76,3 +76,30 @@ The 120 ps limit was also tried for the step runs, to shorten a CI run, by repea
 At slow_cold and -15 dBm, where the diodes conduct for a small part of each cycle, 120 ps loses a third to five sixths of the current and turns the ratio of configurations 2 and 1 from 1.004 to 0.855, so the step runs keep 100 ps. The typical -10 dBm study above does not carry over to the low-power corners, and the same comparison at 100 ps there has not been run.
 
 At the measured 8 ms per point under load, a whole search from reset (63.6 us, 636,000 points) takes about 85 minutes of CPU, and about 58 minutes at the 5.5 ms of a lightly loaded machine.
+
+## Cost of a CI run
+
+The CI run of commit b62b227 (6272 s, 743 minutes of CPU) did not finish within the 7200 s of the CI machine. The cost was measured again on this machine with single decks.
+
+The first 4 us of the whole search from reset (120 ps) took 331 s alone: 33,404 points, 3.75 Newton iterations a point and 9.9 ms a point, of which the device load is 87%. perf shows 75% of the time in the PSP model's evaluation and its exp, log and pow calls, so the cost follows the number of MOS instances and of iterations. The first 2 us of a step run (100 ps) took 186 s alone (20,038 points, 3.5 iterations and 9.3 ms a point). Eight 1.5 us copies of the whole deck run side by side each took about 1.6 times as long as one alone.
+
+Options tried on the whole deck, each for 1.5 us from reset, eight side by side (so the times carry about 10% of noise):
+
+| option | points | iterations | time |
+|---|---|---|---|
+| as in CI (120 ps, xtrtol=7, klu) | 12,547 | 47,092 | 212 s |
+| bypass=1 | 12,547 | 47,092 | 185 s |
+| reltol=2e-3 | 12,546 | 46,403 | 175 s |
+| vntol=1e-5, abstol=1e-11 | 12,547 | 46,395 | 224 s |
+| without klu | 12,547 | 47,093 | 217 s |
+| 150 ps limit | 13,675 | 47,941 | 206 s |
+| method=gear | 22,529 | 75,962 | 305 s |
+| XSPICE's default trtol of 1 | 33,933 | 110,162 | 393 s |
+
+No option lowers the number of points or iterations by more than 2%: the runs sit at their step limit, and a 150 ps limit only brings rejected points. The CI run was therefore shortened by running less, not by integrating differently.
+
+- The search_step benches run only the start from the upper end of the pair, which decides the chosen pair (`search.md`). This removes 5 of the 11 whole-circuit step runs, about 135 minutes of CPU.
+- The trim bench takes one strobe a code, because a transient run is noiseless, and starts its bisections within 4 mV (untrimmed) and 1 mV (residual) on the same grid of 0.25 and 0.125 mV as before. Six samples (typical, slow_cold and fast_hot, seeds 1 and 2) gave the same codes and residuals as in the CI run of b62b227, and the four samples at typical and fast_hot the same untrimmed offsets.
+- The design tests and `make crossed` run every corner of a bench as its own `signoff sim` with its own output folder, side by side.
+
+An operating point of the trim deck takes about 1.6 s, because Newton fails, gmin stepping fails and source stepping finds it. With `gminsteps=0` it takes 0.3 s, but that operating point differs in nodes that the transient does not fully restore, and one sample's untrimmed offset moved from 1.542 to 1.423 mV and its residuals by up to 0.1 mV. The trim bench keeps ngspice's default.

@@ -16,16 +16,13 @@ A whole search from reset at -10 dBm at typical. Reset, a search request at 1 us
 
 ## search_step
 
-One search step at the power that the row sets, from a settled configuration. The bench takes the neighbouring pair whose currents differ by the smallest ratio at or above 1.15 and runs the whole circuit twice in parallel, each for three periods (start, probe, decision):
+One search step at the power that the row sets, from a settled configuration. The bench takes the neighbouring pair whose currents differ by the smallest ratio at or above 1.15 and runs the whole circuit once for three periods (start, probe, decision), started from the configuration of the pair with fewer stages (`from_upper`). The search probes the neighbour with more stages first, so the decision is on the chosen pair.
 
-| run | start | decision |
-|---|---|---|
-| from_upper | the configuration of the pair with fewer stages | its first probe is the pair's other configuration, so the decision is on the chosen pair |
-| from_lower | the configuration of the pair with more stages | its first probe goes one step further up in stage count, or to the pair's other configuration when the start is configuration 0, where the pair is then compared in both orders |
+Up to commit b62b227 a second run started from the other end of the pair. Its first probe went one step further in stage count, so it decided another pair, and it was left out to bring CI within its time limit. The decisions expected by the remaining runs are mixed: in the CI run of b62b227 the runs from the upper end stayed at typical and fast_hot at -15 dBm and at every corner at -5 dBm, and moved at slow_cold at -15 dBm. A decision stuck at "probe worse" therefore fails search_step_m15 at slow_cold and search_whole_typical, whose every step moves, and a decision stuck at "probe better" fails the other step runs.
 
-The two runs usually expect opposite decisions, so a decision stuck at either value fails one of them. Each run starts in the warm-up period of a search from a settled configuration: the rectifier settled in the starting configuration (`rect_start.inc`) and the logic placed by `benches/rtl/search_logic_preset.sv` in its warm-up state (bias on, bypass open). An early clock pulse from 10 ns to 1 us ends the warm-up as a real search does, and its falling edge boosts the gate of the switch that tracks the starting sample. The first regular clock edge follows at 6 us. Without the early pulse the hold switch saw no falling clock edge, its gate was never boosted, and at slow_cold a capacitor starting at 0.45 V was still at 0.44 V after 6 us. The hold capacitors start from the worst state that an earlier search can leave. The capacitor that will hold the worse of the start and the probe starts at the top of the sense window (0.45 V) and the other at the bottom (0.05 V), so a capacitor that does not settle within its window makes the worse configuration look better. Both capacitors track for exactly one 5 us window. The start is read at 5 us, and the probe and the decision 1.5 us after the first and the second clock edge, so a run stops at 17.6 us. The warm-up from reset and the bias start from power-down are covered by search_whole and bias_startup. The reverse probe on transistors, with its starting sample held for 20 us, is not run by this bench, because a fourth period costs 10 us of whole-circuit simulation at every corner and power. The RTL sequence bench covers its logic and the hold bench its droop over 20 us.
+Each run starts in the warm-up period of a search from a settled configuration: the rectifier settled in the starting configuration (`rect_start.inc`) and the logic placed by `benches/rtl/search_logic_preset.sv` in its warm-up state (bias on, bypass open). An early clock pulse from 10 ns to 1 us ends the warm-up as a real search does, and its falling edge boosts the gate of the switch that tracks the starting sample. The first regular clock edge follows at 6 us. Without the early pulse the hold switch saw no falling clock edge, its gate was never boosted, and at slow_cold a capacitor starting at 0.45 V was still at 0.44 V after 6 us. The hold capacitors start from the worst state that an earlier search can leave. The capacitor that will hold the worse of the start and the probe starts at the top of the sense window (0.45 V) and the other at the bottom (0.05 V), so a capacitor that does not settle within its window makes the worse configuration look better. Both capacitors track for exactly one 5 us window. The start is read at 5 us, and the probe and the decision 1.5 us after the first and the second clock edge, so a run stops at 17.6 us. The warm-up from reset and the bias start from power-down are covered by search_whole and bias_startup. The reverse probe on transistors, with its starting sample held for 20 us, is not run by this bench, because a fourth period costs 10 us of whole-circuit simulation at every corner and power. The RTL sequence bench covers its logic and the hold bench its droop over 20 us.
 
-The start and probe periods must match the ideal search. The decision must match it when the pair differs by 15% or more, and is not judged otherwise. A run whose decision would not be judged, known from the rectifier currents before it starts, is not run (at slow_cold and -15 dBm the run from configuration 2 probes 1, which is within 0.4% of it). `correct` is 1 when every judged decision matches and at least one decision was judged. `pair_ratio`, `pair_orders` and `decisions_judged` are printed with it.
+The start and probe periods must match the ideal search. The decision must match it when the pair differs by 15% or more, and is not judged otherwise. A run whose decision would not be judged, known from the rectifier currents before it starts, is not run, and the bench then prints `correct = 0`. `correct` is 1 when the judged decision matches. `pair_ratio` and `decisions_judged` are printed with it.
 
 ## Simulation settings and cost
 

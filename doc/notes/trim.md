@@ -37,7 +37,7 @@ Run the tests from the project root with `python3 -m pytest tests`.
 `trim/bench.py` is the command of the `trim` bench. It runs once per corner and mismatch sample in one libngspice session, so that the mismatch draw is the same for the trim and for the measurement. The deck holds the core, the bias cell (enabled), the timing cell and the sensor in trim mode (trim and bypass high), with a 2 MHz clock so that a run stays short.
 
 1. The supply parameter is set to 1.2 V, the circuit is reset and the temperature is set to 27 C.
-2. The procedure runs with `both` high, so that both hold capacitors track `sense` together, and reads three strobes per code.
+2. The procedure runs with `both` high, so that both hold capacitors track `sense` together, and reads one strobe per code. A transient run has no noise, so further strobes at the same code decide alike (three strobes and one gave the same codes and residuals in six samples at the three corners, seeds 1 and 2). The procedure keeps its majority for a tester.
 3. The corner's supply and temperature are restored.
 4. The offset is found by bisection on a tester force of 1 kohm on `sense`. Both capacitors first take `cm + d/2`, then hb alone takes `cm - d/2` half a period later, and the comparator decides. The offset is taken from the held difference `ha - hb` read just before the strobe at the two bracketing decisions.
 
@@ -48,7 +48,7 @@ Run the tests from the project root with `python3 -m pytest tests`.
 | trim.code | trimmed code |
 | trim.runs | transient runs of the sample |
 
-A sample makes 7 trim runs, 6 runs for the untrimmed offset and 5 for each common mode, 23 in all when no bisection has to widen its span. Each run limits the step to 1 ns and sets trtol to 1, and a run that stops with a timestep too small is repeated once with a 0.5 ns step. The operating point of this core often needs ngspice's transient start after gmin and source stepping fail, and in one of 30 typical samples that start stopped at trtol=1 (a 30-sample run at typical, schematic); such a run is repeated once at the default trtol of 7, and the bench prints how often as `trtol_fallbacks`. At the default trtol of 7 one residual moved by 0.5 mV, because the comparator resolves tens of microvolts of input into less than a millivolt on its integration nodes. A decision read while the strobe is high, a strobe in which neither precharged latch output fell below half the supply, a decision between 20% and 80% of the supply, or `sense` outside 0.05 to 0.45 V in trim mode fails the sample.
+The untrimmed bisection starts within 4 mV and ends at 0.25 mV, and the residual bisection starts within 1 mV and ends at 0.125 mV. Each widens its span (to 30 and 16 mV) only for a sample beyond it. A sample makes 9 trim runs, 5 for the untrimmed offset and 4 for each common mode, 22 in all when no bisection has to widen its span. With three strobes a code and first spans of 8 and 2 mV a sample made 25 runs and took about 3.1 minutes of CPU in CI. Each run limits the step to 1 ns and sets trtol to 1, and a run that stops with a timestep too small is repeated once with a 0.5 ns step. The operating point of this core often needs ngspice's transient start after gmin and source stepping fail, and in one of 30 typical samples that start stopped at trtol=1 (a 30-sample run at typical, schematic); such a run is repeated once at the default trtol of 7, and the bench prints how often as `trtol_fallbacks`. At the default trtol of 7 one residual moved by 0.5 mV, because the comparator resolves tens of microvolts of input into less than a millivolt on its integration nodes. A decision read while the strobe is high, a strobe in which neither precharged latch output fell below half the supply, a decision between 20% and 80% of the supply, or `sense` outside 0.05 to 0.45 V in trim mode fails the sample.
 
 ## Status
 
