@@ -10,8 +10,8 @@ from trim.procedure import CODES, TrimError, trim
 
 TRIM_SUPPLY = 1.2
 TRIM_TEMP = 27
-# Transient runs are noiseless, so repeated strobes at one code decide alike. The tester's majority of
-# several strobes stays in the procedure, and the bench takes one strobe a code.
+# One strobe a code. The tester's majority of several strobes is there for noise, which a transient run does not
+# have, and three strobes made a sample cost a third more.
 STROBES = 1
 COMMON_MODES = (0.05, 0.45)
 FORCE_OHMS = 1000

@@ -161,8 +161,9 @@ proc search::spiceinit {dir} {
 # Start ngspice runs in their own folders, one thread each, and wait for all.
 # Returns a dict name -> log text; any failed run is an error.
 # Runs named in nice start at a lower priority, so that a longer run started beside
-# them keeps its core.
-proc search::run_all {jobs {nice {}}} {
+# them keeps its core, and runs named in first at a higher one where the user may raise it
+# (nice only warns elsewhere).
+proc search::run_all {jobs {nice {}} {first {}}} {
     variable done
     variable status
     array unset done
@@ -170,7 +171,7 @@ proc search::run_all {jobs {nice {}}} {
     set channels [dict create]
     dict for {name dir} $jobs {
         spiceinit $dir
-        set prefix [expr {$name in $nice ? "nice -n 10 " : ""}]
+        set prefix [expr {$name in $nice ? "nice -n 10 " : ($name in $first ? "nice -n -5 " : "")}]
         set channel [open "|sh -c {cd [list $dir] && exec ${prefix}ngspice -b run.sp > run.log 2>&1}" r]
         fconfigure $channel -blocking 0
         fileevent $channel readable [list search::finished $name $channel]

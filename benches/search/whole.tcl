@@ -19,7 +19,8 @@ set dir [file join $env(SIGNOFF_DIR) whole]
 file mkdir $dir
 search::write_file [file join $dir run.sp] [search::whole_deck sweep $prf_dbm $periods $trim_code]
 dict set jobs whole $dir
-set logs [search::run_all $jobs [lsearch -all -inline [dict keys $jobs] config*]]
+# The whole circuit is the critical path of a CI run, so it runs ahead of every other run.
+set logs [search::run_all $jobs [lsearch -all -inline [dict keys $jobs] config*] whole]
 
 # currents of each configuration into the store, bypass closed
 set currents [dict create]

@@ -17,7 +17,7 @@ didymorect is a 915 MHz RF energy-harvesting macro on IHP SG13G2. Twelve Dickson
 
 ## Results
 
-The rows are the specification's, judged by `signoff run signoff/didymorect.toml` in clean-clone CI runs on this machine (`.ci/run`), on the schematics with estimated wire loads. A dash marks a part that is not built. The figures come from the run of commit b62b227 (6272 s), whose circuits are those of this commit.
+The rows are the specification's, judged by `signoff run signoff/didymorect.toml` in clean-clone CI runs on this machine (`.ci/run`), on the schematics with estimated wire loads. A dash marks a part that is not built. The figures come from the run of commit 62ae169 (5696 s), whose circuits and benches are those of this commit.
 
 | row | limit | worst figure | corner of the worst | from |
 |---|---|---|---|---|
@@ -26,9 +26,9 @@ The rows are the specification's, judged by `signoff run signoff/didymorect.toml
 | bias start-up, slower of power-down, all-zero and power-up starts | at most 5 us | 4.06 us | slow_cold | schematic |
 | sensor loop phase margin at 2 and 150 uA | at least 45 deg | 62.5 deg | slow_cold, 2 uA | schematic |
 | hold droop over 20 us at 70 C | within 0.5 mV | -0.34 mV | fast_hot | schematic (layout drawn, not extracted) |
-| trimmed offset at typical, 30 samples | within 1 mV | -0.35 mV | typical, sample 11 | schematic (layout drawn, not extracted) |
-| trimmed offset at every corner, 90 samples | within 2 mV | -0.64 mV | fast_hot, sample 4 | schematic (layout drawn, not extracted) |
-| search step at -15 and -5 dBm | correct | correct at every corner and power (11 runs, one not judged) | every corner | schematic with the logic |
+| trimmed offset at typical, 30 samples | within 1 mV | -0.32 mV | typical, sample 24 | schematic (layout drawn, not extracted) |
+| trimmed offset at every corner, 90 samples | within 2 mV | -0.55 mV | slow_cold, sample 23 | schematic (layout drawn, not extracted) |
+| search step at -15 and -5 dBm | correct | correct at every corner and power (6 runs, each from the upper end of the pair closest above 15%) | every corner | schematic with the logic |
 | whole search from reset at -10 dBm | at least 92% | 100% (0 0 1 2 3 4 4, as the ideal search) | typical | schematic with the logic |
 | logic reset test, unknown outputs | 0 | 0 | | Icarus |
 | logic routed, violations | 0 | 0 | | stock OpenROAD flow |
@@ -48,7 +48,7 @@ Block figures that no row holds, all from the schematics:
 | tracking capacitor settled from 0.4 V above and from vss in 5 us, every corner | within 0.32 mV | settle in `make test` |
 | clamp voltage at 300 uA | 1.37 V typical, 1.56 V slow_cold (open) | clamp in `make test` |
 | highest lv oxide voltage at -5 dBm, fast_hot | 1.47 V | stress in `make test` |
-| untrimmed offset sigma, 30 samples at typical, slow_cold, fast_hot | 0.70, 0.72, 0.80 mV | trim in the CI run of commit b62b227 |
+| untrimmed offset sigma, 30 samples at typical, slow_cold, fast_hot | 0.70, 0.70, 0.80 mV | trim in the CI run of commit 62ae169 |
 | trim DAC levels at typical: fine steps, fine range, coarse range | at most 0.36 mV, +-5.1 mV, +-36.2 mV | comparator bench, `doc/notes/core.md` |
 | trim DAC fine range at slow_cold | +-4.14 mV (open, plan 4.5 mV) | comparator in `make test` |
 | comparator regeneration, slowest, slow_cold | 48 ns | comparator bench |
@@ -65,7 +65,7 @@ Run a whole search at typical, from reset at -10 dBm, with its progress printed:
 make search
 ```
 
-It builds the netlists and the logic, runs the `search_whole` bench through `signoff sim`, reports the simulated time every half minute, and ends with the configuration that the transistors chose in each period beside the ideal search. It takes about 80 minutes on one core (the whole-circuit run took 78 minutes in a CI run).
+It builds the netlists and the logic, runs the `search_whole` bench through `signoff sim`, reports the simulated time every half minute, and ends with the configuration that the transistors chose in each period beside the ideal search. It takes more than an hour on one core (the whole-circuit run took 73 and 91 minutes in the last two CI runs).
 
 Run the project's tests:
 
@@ -83,7 +83,7 @@ They are the logic's sequence and reset benches in Icarus, a short deck in which
 
 The whole circuit holds 207 MOS instances: 60 in the rectifier, 5 in the clamp, 8 in the bias, 19 in the sensor, 16 in the timing cell, 83 in the sampling core and 16 in the kit inverters that drive the logic's outputs.
 
-A clean-clone CI run of commit b62b227 took 6272 s on this machine's 8 cores, alone, and 743 minutes of CPU (user and system time of `.ci/run`). `signoff run` took 5804 s for its rows, and `make test` 8 minutes beside it. The critical path is the whole search from reset (73 minutes for 63.6 us at 120 ps). The CPU goes to the 11 whole-circuit step runs (about 300 minutes at 100 ps), the 90 trim samples (about 280 minutes, 1 ns steps) and the 35 rectifier truth runs (about 100 minutes at 50 ps). The run stays under CI's 120-minute limit but misses the 75 minutes aimed at (`ci_wall_time` in `signoff/pending`). A 120 ps limit for the step runs and a 2 ns limit for the trim runs were measured and rejected, because both moved the figures they judge (`doc/notes/integration.md`, `doc/notes/trim.md`). The verdict of that run was SIGNOFF OPEN, with faults 4 of 4 caught (455 s) and make test 97 passed, 0 failed.
+A clean-clone CI run of commit 62ae169 took 5696 s (95 minutes) on this machine's 8 cores and 574 minutes of CPU (user and system time of `.ci/run`). For its first 7 minutes two single-thread settle runs of a sensor study ran beside it. `signoff run` took 5437 s for its rows and 250 s for its faults, and `make test` (104 passed, 0 failed) ran beside it for 23 minutes. The critical path is the whole search from reset, 90.6 minutes for 63.6 us at 120 ps. The CPU goes to the six whole-circuit step runs (32 to 37 minutes each at 100 ps), the 90 trim samples (about 2.2 minutes each at 1 ns steps), the 35 rectifier truth runs at 50 ps and the whole search. The verdict was SIGNOFF OPEN with 16 of 25 rows met, every miss a model row in `signoff/pending`, and faults 4 of 4 caught. The run misses the 75 minutes aimed at (`ci_wall_time` in `signoff/pending`), and the measurements behind it are in `doc/notes/integration.md`.
 
 ## Project layout
 

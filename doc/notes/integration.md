@@ -99,7 +99,13 @@ Options tried on the whole deck, each for 1.5 us from reset, eight side by side 
 No option lowers the number of points or iterations by more than 2%: the runs sit at their step limit, and a 150 ps limit only brings rejected points. The CI run was therefore shortened by running less, not by integrating differently.
 
 - The search_step benches run only the start from the upper end of the pair, which decides the chosen pair (`search.md`). This removes 5 of the 11 whole-circuit step runs, about 135 minutes of CPU.
-- The trim bench takes one strobe a code, because a transient run is noiseless, and starts its bisections within 4 mV (untrimmed) and 1 mV (residual) on the same grid of 0.25 and 0.125 mV as before. Six samples (typical, slow_cold and fast_hot, seeds 1 and 2) gave the same codes and residuals as in the CI run of b62b227, and the four samples at typical and fast_hot the same untrimmed offsets.
+- The trim bench takes one strobe a code, because a transient run is noiseless, and starts its bisections within 4 mV (untrimmed) and 1 mV (residual) on the same grid of 0.25 and 0.125 mV as before. Six samples (typical, slow_cold and fast_hot, seeds 1 and 2) gave the same codes and residuals as in the CI run of b62b227, but in the CI run of 62ae169 22 of the 90 samples took a neighbouring code (`trim.md`).
 - The design tests and `make crossed` run every corner of a bench as its own `signoff sim` with its own output folder, side by side.
 
 An operating point of the trim deck takes about 1.6 s, because Newton fails, gmin stepping fails and source stepping finds it. With `gminsteps=0` it takes 0.3 s, but that operating point differs in nodes that the transient does not fully restore, and one sample's untrimmed offset moved from 1.542 to 1.423 mV and its residuals by up to 0.1 mV. The trim bench keeps ngspice's default.
+
+The clean-clone CI run of commit 62ae169, with these cuts, took 5696 s (95 minutes) and 574 minutes of CPU (user and system time), against 6272 s and 743 minutes for b62b227. For its first 7 minutes a sensor study ran two single-thread settle runs beside it. `make test` (104 passed) ended after 23 minutes, the six step runs took 32 to 37 minutes each after their rectifier runs, the 90 trim samples ended at 80 minutes, and every bench except the whole search had ended after 84 minutes. The whole search from reset took 90.6 minutes, against 73 minutes in the run of b62b227, and `signoff run` ended with it. The faults took 250 s after it.
+
+The whole search is now both the critical path and slower than before, because it shares the machine. In the run of b62b227 the twelve niced step runs and one trim sample ran beside it, so it held a core of its own. In this run, make test's benches (normal priority) ran beside it for its first 23 minutes and seven trim samples (normal priority) for its last 35, and eight single-thread ngspice runs on this machine each run at about 0.6 of their speed alone. Over its first 4 us a whole search costs 9.9 ms a point alone, and the one of b62b227 averaged 8.3 ms a point with a core of its own, so even alone it takes more than an hour. The levers left are a cheaper whole circuit (fewer MOS instances in the static trim DAC and logic drivers, or fewer Newton iterations), fewer processes beside it in its last half hour, and a shorter fault phase.
+
+After that run, the whole-circuit run of search_whole starts at a higher priority (`nice -n -5`, which only warns where the user may not raise a priority), so that make test's benches and the trim samples give way to it while more runs than cores are waiting. No CI run has measured this yet.

@@ -30,21 +30,18 @@ Trapezoidal integration with a 100 ps step limit, chosen on the ratio of neighbo
 
 ## Results
 
-Runs of `signoff run signoff/didymorect.toml` in the clean-clone CI run of commit b62b227 on this machine, on the schematics (the comparator with its output buffer). The held voltages are those just before the decision's clock edge at 16 us; ha holds the start and hb the probe.
+Runs of `signoff run signoff/didymorect.toml` in the clean-clone CI run of commit 62ae169 on this machine, on the schematics. The held voltages are those just before the decision's clock edge at 16 us; ha holds the start and hb the probe. The wall time of a step run is that of its whole-circuit run, after its rectifier runs.
 
 | bench | corner | power | pair and ratio | whole circuit | ideal | result | ha, hb at 16 us | wall time |
 |---|---|---|---|---|---|---|---|---|
-| search_whole | typical | -10 dBm | | 0 0 1 2 3 4 4 | 0 0 1 2 3 4 4 | 100% delivered | | 73 min |
-| search_step, from_upper | typical | -15 dBm | 0 and 1, 1.670 | 1 0 2 | 1 0 2 | correct | 0.2080, 0.1930 V | 44 min |
-| search_step, from_lower | typical | -15 dBm | | 0 1 2 | 0 1 2 | correct | 0.1913, 0.2097 V | 43 min |
-| search_step, from_upper | slow_cold | -15 dBm | 2 and 3, 1.306 | 3 2 1 | 3 2 1 | correct | 0.2718, 0.2842 V | 42 min |
-| search_step, from_lower | slow_cold | -15 dBm | | not run | 2 1 3 | pair 2 and 1 under 15%, not judged | | |
-| search_step, from_upper | fast_hot | -15 dBm | 1 and 2, 1.218 | 2 1 3 | 2 1 3 | correct | 0.1466, 0.1411 V | 44 min |
-| search_step, from_lower | fast_hot | -15 dBm | | 1 0 2 | 1 0 2 | correct | 0.1387, 0.1201 V | 44 min |
-| search_step, both | typical | -5 dBm | 2 and 3, 1.282 | 3 2 4 and 2 1 3 | 3 2 4 and 2 1 3 | correct | | 45 min |
-| search_step, both | slow_cold | -5 dBm | 2 and 3, 1.280 | 3 2 4 and 2 1 3 | 3 2 4 and 2 1 3 | correct | | 46 min |
-| search_step, both | fast_hot | -5 dBm | 2 and 3, 1.283 | 3 2 4 and 2 1 3 | 3 2 4 and 2 1 3 | correct | | 46 min |
+| search_whole | typical | -10 dBm | | 0 0 1 2 3 4 4 | 0 0 1 2 3 4 4 | 100% delivered | | 90.6 min |
+| search_step | typical | -15 dBm | 0 and 1, 1.670 | 1 0 2 | 1 0 2 | correct (stays) | 0.2080, 0.1930 V | 33 min |
+| search_step | slow_cold | -15 dBm | 2 and 3, 1.306 | 3 2 1 | 3 2 1 | correct (moves) | 0.2718, 0.2842 V | 32 min |
+| search_step | fast_hot | -15 dBm | 1 and 2, 1.218 | 2 1 3 | 2 1 3 | correct (stays) | 0.1466, 0.1411 V | 34 min |
+| search_step | typical | -5 dBm | 2 and 3, 1.282 | 3 2 4 | 3 2 4 | correct (stays) | 0.3334, 0.3239 V | 37 min |
+| search_step | slow_cold | -5 dBm | 2 and 3, 1.280 | 3 2 4 | 3 2 4 | correct (stays) | 0.4100, 0.4010 V | 36 min |
+| search_step | fast_hot | -5 dBm | 2 and 3, 1.283 | 3 2 4 | 3 2 4 | correct (stays) | 0.2632, 0.2535 V | 36 min |
 
-The wall times were taken with the rest of the CI run on the machine's 8 cores, the step runs at a lower priority. The closest decision, at fast_hot and -15 dBm from configuration 2, compared 5.5 mV on the hold capacitors.
+The wall times were taken with the rest of the CI run on the machine's 8 cores, the step runs at a lower priority. The closest decision, at fast_hot and -15 dBm, compared 5.5 mV on the hold capacitors. The CI run of b62b227 also ran the start from the lower end of each pair, and every one of those decisions was correct (slow_cold at -15 dBm was not judged).
 
 In the CI run of commit 13cedb8, before the output buffer, the same held voltages gave the wrong decision wherever the probe was worse (typical -15 dBm from 1, fast_hot -15 dBm from both ends, every -5 dBm case), because the decision latch could not raise the pin (`doc/notes/core.md`), and the whole search went 0 0 1 2 1 1 1 (48.2%).

@@ -126,11 +126,28 @@ The same method at 0.5 uA, outside the bench, gives 65.4 deg at typical, 58.2 de
 
 The supply bench (bias, timing, sensor and core during a search with 20 uA out of rgnd) gives 0.141 uA at typical, against 0.139 uA for the first cut (78 s of wall time).
 
-### Not run
-
-The trim bench and the whole-circuit benches (search_step, search_whole) were not run with this cell, and of the project tests only the parse, budget, sensor and settle cases of the design test were. The sensor's trim-mode level moved by at most 2.2 mV (fast_hot), and the sampling core is unchanged.
+### Mismatch
 
 The benches run no mismatch. Private runs with the kit's mismatch models, seeds 1 to 6 at each corner, tracked from 0.4 V above and from vss at 0.5 and 150 uA. Typical held within 0.18 mV. Four of the twelve slow_cold and fast_hot seeds missed 0.5 mV in at least one case, the worst by -2.02 mV (slow_cold, seed 3, 150 uA from above), where the boost carried sense 65 mV below its operating point before it turned off. Seed 3 at fast_hot also missed from vss (-0.53 mV at 150 uA), where its drop is 9.6 to 12.3 mV and the loop is slow without any boost.
+
+A second private run with the sample header that signoff writes (the kit's mismatch sections and `.option seed=N`, seeds 1 to 6 at slow_cold and fast_hot, 0.5 and 150 uA only) did not reproduce that draw: slow_cold seed 3 gave -0.033 mV, and 2 of 12 seeds missed 0.5 mV, the worst by -0.634 mV (slow_cold, seed 6, 0.5 uA from above). Why the two draws differ has not been looked into, so `sensor_settle_mismatch` keeps the larger figure.
+
+### Settling at the crossed corner fast_passives_slow
+
+At ff, wcs, 70 C and 1.32 V (`make crossed`) a tracking capacitor ends 1.9 to 2.2 mV low from 0.4 V above and 0.5 to 1.4 mV low from vss (`doc/notes/crossed_corners.md`). Two causes add. At 0.5 and 2 uA the boost releases only after sense has passed its operating point, because drive sits on a plateau (1.208 V against 1.114 V in regulation) while rgnd lags the falling sense, and at 150 uA it overshoots by 13 mV. The loop then recovers with a time constant of about 1.45 us (0.84 us at fast_hot), set by the class-A pull-down of two bias units, which the wcs bias resistor lowers, on about 1.5 pF. Any error above about 4 mV at 2.5 us ends outside 0.5 mV.
+
+Attempts, on private copies of the netlist with the settle bench and a diagnostic deck at 150 uA (schematic):
+
+| change | from above, 150 uA | from vss, 150 uA | other effect |
+|---|---|---|---|
+| none | -2.17 mV (13 mV below at its lowest) | -1.38 mV | |
+| M14 and M15 twice as wide, same trip ratio | +0.77 mV, no undershoot | -1.35 mV | 0.5 and 2 uA unchanged, 2 to 3 nA more, phase margin 61.7 deg at slow_cold |
+| M9 with three units instead of two | +0.36 mV | -0.18 mV | every case within 0.5 mV except -0.60 mV at 0.5 uA from above, but the drop rises to 21.4 mV at typical, 150 uA (budget 20 mV) and the loop draws 12 to 20 nA more |
+| M7 7 um long, M5 7.1 um | -0.03 mV (84 mV below at its lowest) | -0.00 mV | phase margin 37.5 deg at slow_cold |
+| M7 5 um long, M5 7.7 um | -1.67 mV | -0.33 mV | phase margin 50.1 deg |
+| M19 with three units | -1.37 mV | -1.54 mV | less leakage slows the tail |
+
+The wider detector (M14, M15) is the change to take next. It fixes only the 150 uA case, so closing this corner also needs more class-A current with the drop brought back under 20 mV by M4 or M5, which has not been tried. `crossed_settle` in `signoff/pending` keeps the item open.
 
 ## Notes from the design
 

@@ -37,7 +37,7 @@ Run the tests from the project root with `python3 -m pytest tests`.
 `trim/bench.py` is the command of the `trim` bench. It runs once per corner and mismatch sample in one libngspice session, so that the mismatch draw is the same for the trim and for the measurement. The deck holds the core, the bias cell (enabled), the timing cell and the sensor in trim mode (trim and bypass high), with a 2 MHz clock so that a run stays short.
 
 1. The supply parameter is set to 1.2 V, the circuit is reset and the temperature is set to 27 C.
-2. The procedure runs with `both` high, so that both hold capacitors track `sense` together, and reads one strobe per code. A transient run has no noise, so further strobes at the same code decide alike (three strobes and one gave the same codes and residuals in six samples at the three corners, seeds 1 and 2). The procedure keeps its majority for a tester.
+2. The procedure runs with `both` high, so that both hold capacitors track `sense` together, and reads one strobe per code. The procedure keeps its majority of several strobes for a tester, where it guards against noise, which a transient run does not have.
 3. The corner's supply and temperature are restored.
 4. The offset is found by bisection on a tester force of 1 kohm on `sense`. Both capacitors first take `cm + d/2`, then hb alone takes `cm - d/2` half a period later, and the comparator decides. The offset is taken from the held difference `ha - hb` read just before the strobe at the two bracketing decisions.
 
@@ -51,6 +51,18 @@ Run the tests from the project root with `python3 -m pytest tests`.
 The untrimmed bisection starts within 4 mV and ends at 0.25 mV, and the residual bisection starts within 1 mV and ends at 0.125 mV. Each widens its span (to 30 and 16 mV) only for a sample beyond it. A sample makes 9 trim runs, 5 for the untrimmed offset and 4 for each common mode, 22 in all when no bisection has to widen its span. With three strobes a code and first spans of 8 and 2 mV a sample made 25 runs and took about 3.1 minutes of CPU in CI. Each run limits the step to 1 ns and sets trtol to 1, and a run that stops with a timestep too small is repeated once with a 0.5 ns step. The operating point of this core often needs ngspice's transient start after gmin and source stepping fail, and in one of 30 typical samples that start stopped at trtol=1 (a 30-sample run at typical, schematic); such a run is repeated once at the default trtol of 7, and the bench prints how often as `trtol_fallbacks`. At the default trtol of 7 one residual moved by 0.5 mV, because the comparator resolves tens of microvolts of input into less than a millivolt on its integration nodes. A decision read while the strobe is high, a strobe in which neither precharged latch output fell below half the supply, a decision between 20% and 80% of the supply, or `sense` outside 0.05 to 0.45 V in trim mode fails the sample.
 
 ## Status
+
+The CI run of commit 62ae169 (one strobe a code, first spans of 4 and 1 mV, schematic) met both trim rows:
+
+| corner | untrimmed sigma | untrimmed range | residual range, worse common mode |
+|---|---|---|---|
+| typical | 0.70 mV | -1.15 to 1.54 mV | -0.32 to 0.21 mV |
+| slow_cold | 0.70 mV | -1.12 to 1.52 mV | -0.55 to 0.28 mV |
+| fast_hot | 0.80 mV | -1.37 to 1.82 mV | -0.48 to 0.43 mV |
+
+Against the CI run of b62b227 (three strobes, first spans of 8 and 2 mV), 22 of the 90 samples took a code one step away (20 of them one step higher), and their residuals moved by up to 0.53 mV, every one still within its row. In each of them the check codes one below and two above decided low and high. Six samples rerun before the change (seeds 1 and 2 at each corner) had kept their codes. The untrimmed offset of four slow_cold samples moved by 0.05 to 0.27 mV as well, although both spans put the bisection on the same 0.25 mV grid. A run's result therefore depends by a few tenths of a millivolt on the runs before it in the same session. One possible path is the operating point, which ngspice starts from the previous solution, but this has not been checked. The spread lies within the margin of both rows.
+
+### Earlier runs
 
 Two 30-sample runs at typical of the segmented core (`signoff sim ... trim --corner typical` with the kit's mismatch libraries, seeds 1 to 30, schematic, outside CI):
 
