@@ -11,7 +11,7 @@ from trim.procedure import CODES, TrimError, trim
 TRIM_SUPPLY = 1.2
 TRIM_TEMP = 27
 # One strobe a code. The tester's majority of several strobes is there for noise, which a transient run does not
-# have, and three strobes made a sample cost a third more.
+# have, and three strobes made a sample cost about 40% more.
 STROBES = 1
 COMMON_MODES = (0.05, 0.45)
 FORCE_OHMS = 1000

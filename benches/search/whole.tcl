@@ -19,7 +19,7 @@ set dir [file join $env(SIGNOFF_DIR) whole]
 file mkdir $dir
 search::write_file [file join $dir run.sp] [search::whole_deck sweep $prf_dbm $periods $trim_code]
 dict set jobs whole $dir
-# The whole circuit is the critical path of a CI run, so it runs ahead of every other run.
+# The whole circuit is the critical path of a CI run, so it starts at a higher priority than the other runs.
 set logs [search::run_all $jobs [lsearch -all -inline [dict keys $jobs] config*] whole]
 
 # currents of each configuration into the store, bypass closed

@@ -27,7 +27,7 @@ The locked corners pair slow transistors with slow passives at the cold end and 
 
 ## Results
 
-Every bench was run at every crossing by `make crossed` with the cells of commit 42817e6 on the schematics (9 minutes of wall time and 46 minutes of CPU on this machine, with one search step run beside it). Every row is met. Ten of the plan's budgets are missed, in three blocks.
+Every bench was run at every crossing by `make crossed` with the cells of commit 42817e6 on the schematics (9 minutes of wall time and 46 minutes of CPU on this machine, with a search step run and `make layout` beside it). Every row is met. Ten of the plan's budgets are missed, in three blocks.
 
 | figure | slow_cold_high | fast_hot_low | slow_passives_fast | fast_passives_slow | limit |
 |---|---|---|---|---|---|

@@ -81,7 +81,7 @@ At the measured 8 ms per point under load, a whole search from reset (63.6 us, 6
 
 The CI run of commit b62b227 (6272 s, 743 minutes of CPU) did not finish within the 7200 s of the CI machine. The cost was measured again on this machine with single decks.
 
-The first 4 us of the whole search from reset (120 ps) took 331 s alone: 33,404 points, 3.75 Newton iterations a point and 9.9 ms a point, of which the device load is 87%. perf shows 75% of the time in the PSP model's evaluation and its exp, log and pow calls, so the cost follows the number of MOS instances and of iterations. The first 2 us of a step run (100 ps) took 186 s alone (20,038 points, 3.5 iterations and 9.3 ms a point). Eight 1.5 us copies of the whole deck run side by side each took about 1.6 times as long as one alone.
+The first 4 us of the whole search from reset (120 ps) took 331 s alone: 33,404 points, 3.75 Newton iterations a point and 9.9 ms a point, of which the device load is 87%. perf shows 75% of the time in the PSP model's evaluation and its exp, log and pow calls, so the cost follows the number of MOS instances and of iterations. The first 2 us of a step run (100 ps) took 186 s alone (20,038 points, 3.5 iterations and 9.3 ms a point). Eight 1.5 us copies of the whole deck run side by side each took about 1.7 times as long as the same span alone.
 
 Options tried on the whole deck, each for 1.5 us from reset, eight side by side (so the times carry about 10% of noise):
 
