@@ -306,7 +306,7 @@ cell comparator {vdd vss inp inn strobe decision intp intn} {
         {M9,M10       0.3  0.13 outp strobe vdd strobe outn}
         {MT           0.15 2    vdd enable_n net2}
         {MT2          0.5  0.13 net2 decided tail}
-        {M1,M2        2.5  2    [centroid tail inp intp inn intn vdd]}
+        {M1,M2        2.5  2    [centroid tail inp intp inn intn tail]}
         {M3,M4        1    0.3  outp outn vdd outp outn}
         {MDp1,MDp2    0.15 0.13 decided outp vdd outn decided}
         {MBpp,MBnp    0.15 0.13 net3 outp vdd outn net4}

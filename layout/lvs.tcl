@@ -7,15 +7,15 @@ proc compare {cell} {
     set setup $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
 
     # drop the dummies
-    # A dummy has drain and source on one net and its gate on its body, so it
-    # never conducts. Netgen would count it as a device, and the schematic has none.
+    # A dummy has drain, source and gate on one net, so it never conducts. Netgen
+    # would count it as a device, and the schematic has none.
     set input [open $build/${cell}_extracted.spice]
     set output [open $build/${cell}_lvs.spice w]
     set dummies 0
     foreach line [split [read $input] \n] {
         lassign $line name drain gate source body model
         if {[string match X* $name] && [string match sg13_*mos $model]
-                && $drain eq $source && $gate eq $body} {
+                && $drain eq $source && $gate eq $source} {
             incr dummies
             continue
         }

@@ -20,7 +20,7 @@ The trim DAC is long because the two 20 um long pull-downs (MLh, MLl) lie in the
 
 ## Matching
 
-The comparator's input pair (M1, M2) is one strip of eight active fingers in the order A A B B B B A A, with a dummy finger at each end. Every drain finger pair (intp or intn) lies between two tail sources, so the two integration nodes carry the same diffusion area, and the centroids of both devices coincide. Each side is drawn as four fingers of 2.5 um by 2 um. The schematic has two fingers of 5 um, which has the same total width and gate area, and netgen adds parallel fingers before it compares. The dummies have their gates on vdd and both diffusions on the tail, so they never conduct and add only a fixed load to the tail.
+The comparator's input pair (M1, M2) is one strip of eight active fingers in the order A A B B B B A A, with a dummy finger at each end. Every drain finger pair (intp or intn) lies between two tail sources, so the two integration nodes carry the same diffusion area, and the centroids of both devices coincide. Each side is drawn as four fingers of 2.5 um by 2 um. The schematic has two fingers of 5 um, which has the same total width and gate area, and netgen adds parallel fingers before it compares. The dummies have their gates and both diffusions on the tail, so they never conduct and add only a fixed load to the tail. The sign-off LVS drops a dummy only when all three terminals are on one net, and a first cut with the dummy gates on vdd failed it.
 
 The other matched pairs are drawn as mirrored strips. M3 and M4 share their vdd source, MA and MB share their vss source, and M5 and M6 lie side by side with their drains inward.
 
@@ -68,7 +68,7 @@ Keep the PMOS strobe gates of the comparator (MPs, M9 to M13) at the left end of
 
 ## LVS
 
-Netgen compares `build/layout/<cell>_lvs.spice` with `build/netlist/<cell>.spice` using the kit's setup (`ihp-sg13g2_setup.tcl`). `layout/lvs.tcl` first removes every extracted MOS whose drain and source are one net and whose gate is its body, which is exactly the two input pair dummies, because netgen would count them as devices that the schematic does not have.
+Netgen compares `build/layout/<cell>_lvs.spice` with `build/netlist/<cell>.spice` using the kit's setup (`ihp-sg13g2_setup.tcl`). `layout/lvs.tcl` first removes every extracted MOS whose drain, source and gate are one net, which is exactly the two input pair dummies, because netgen would count them as devices that the schematic does not have.
 
 | cell | devices | nets | result |
 |---|---|---|---|
