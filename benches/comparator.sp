@@ -1,6 +1,7 @@
 comparator decisions, kickback, charge, offset and trim levels
 
 .param trim_code=16
+.param levels=1
 .param edge=5n
 .param vcommon=0.25
 .param vdiff=0.001
@@ -22,6 +23,9 @@ cinn inn 0 1p
 * one strobe of 100 ns
 vstrobe strobe_source 0 pwl(0 0 30n 0 {30n + edge} {vdd} 130n {vdd} {130n + edge} 0)
 rstrobe strobe_source strobe 200
+
+* level table wanted
+vlevels levels_wanted 0 {levels}
 
 * trim pins
 vtrim0 trim0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
@@ -191,6 +195,20 @@ if abs(offset) > 24
 end
 set offset = "$&offset"
 
+echo "decision_plus = $plus"
+echo "decision_minus = $minus"
+echo "wrong_decisions = $wrong"
+echo "regeneration_ns = $slowest"
+echo "kickback_uv = $kick_worst"
+echo "charge_fc = $charge"
+echo "offset_mv = $offset"
+
+* The drawn comparator's own configuration reads the decisions alone and sets levels=0.
+let wanted = v(levels_wanted)[0]
+if wanted < 0.5
+  quit 0
+end
+
 * Find the level of every code at the trim-mode common mode. The level is the offset that the code adds, so
 * the decision is high when inp - inn + level > 0. Code 16 is searched over the whole range. Each further code
 * is searched first in a narrow bracket around its neighbour's level plus the last step, then next to its
@@ -349,13 +367,6 @@ end
 let fine_negative = -$level_1
 let coarse_negative = -$level_0
 
-echo "decision_plus = $plus"
-echo "decision_minus = $minus"
-echo "wrong_decisions = $wrong"
-echo "regeneration_ns = $slowest"
-echo "kickback_uv = $kick_worst"
-echo "charge_fc = $charge"
-echo "offset_mv = $offset"
 set index = 0
 foreach k 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let count = $index + 1

@@ -109,3 +109,10 @@ The clean-clone CI run of commit 62ae169, with these cuts, took 5696 s (95 minut
 The whole search is now both the critical path and slower than before, because it shares the machine. In the run of b62b227 the twelve niced step runs and one trim sample ran beside it, so it held a core of its own. In this run, make test's benches (normal priority) ran beside it for its first 23 minutes and seven trim samples (normal priority) for its last 35, and eight single-thread ngspice runs on this machine each run at about 0.6 of their speed alone. Over its first 4 us a whole search costs 9.9 ms a point alone, and the one of b62b227 averaged 8.3 ms a point with a core of its own, so even alone it takes more than an hour. The levers left are a cheaper whole circuit (fewer MOS instances in the static trim DAC and logic drivers, or fewer Newton iterations), fewer processes beside it in its last half hour, and a shorter fault phase.
 
 After that run, the whole-circuit run of search_whole starts at a higher priority (`nice -n -5`, which only warns where the user may not raise a priority), so that make test's benches and the trim samples give way to it while more runs than cores are waiting. No CI run has measured this yet.
+
+The CI machine ran commit a61615a in 6122 s, under its limit of 7200 s and about 7% slower than this machine ran commit 62ae169.
+
+### Extracted core
+
+The core's cells extracted by Magic are flat netlists finger by finger: the trim DAC has 86 MOS instances against the schematic's 34, the comparator 43 against 35, and the sample and hold 10 MIM units against 4, with 60 to 170 coupling capacitors each. The first 0.6 us of the whole search from reset (typical, 120 ps, alone, 5,037 points) took 42.2 s of CPU with the schematics and 56.1 s with the three extracted cells in their place, 32% more a point. A CI run with the rows on these netlists would put the whole search at about 96 minutes here alone. Merging the parallel fingers of each device before the netlist is simulated would remove most of this, and signoff takes such a netlist with `extracted = "path"` when it matches the schematic and holds at least half of Magic's capacitance. That is not built yet.
+

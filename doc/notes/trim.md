@@ -73,6 +73,15 @@ Two 30-sample runs at typical of the segmented core (`signoff sim ... trim --cor
 
 In the trtol 1 run the operating point of one transient run of sample 2 failed, which is why the bench now repeats such a run once at the default trtol (see Bench). A rerun of sample 2 alone with the same netlist and trtol 1 finished without the repeat (code 12, residual -0.17 mV). The corners' samples were not run before CI; their figures are those of the CI run in the README.
 
-A 2 ns step limit, tried to shorten a CI run, is not usable: six samples of the CI run of commit 13cedb8 (typical, slow_cold and fast_hot, seeds 1 and 2) rerun at 2 ns gave other codes in four of them, residuals of 1.4 to 1.7 mV where 1 ns gave -0.62 to +0.19 mV, and one sample failed. The latch regeneration and the integration nodes need the 1 ns limit.
+A 2 ns step limit, tried to shorten a CI run, is not usable: six samples of the CI run of commit 13cedb8 (typical, slow_cold and fast_hot, seeds 1 and 2) rerun at 2 ns gave other codes in four of them, residuals of 1.4 to 1.7 mV where 1 ns gave -0.62 to +0.19 mV, and one sample failed. The latch regeneration and the integration nodes need the 1 ns limit. A second study on one sample (typical, seed 3, schematic, this machine alone) bisected the untrimmed offset and both residuals three steps finer than the bench at four step limits:
+
+| step limit | untrimmed | residual at 0.05 V | residual at 0.45 V | CPU time |
+|---|---|---|---|---|
+| 0.5 ns | -1.075 mV | 0.054 mV | 0.013 mV | 197 s |
+| 1 ns | -1.017 mV | 0.035 mV | -0.007 mV | 150 s |
+| 2 ns | -0.579 mV | 0.333 mV | -0.321 mV | 111 s |
+| 3 ns | -1.245 mV | 0.072 mV | -0.095 mV | 95 s |
+
+At 5 ns the first compare run stopped with a timestep too small. The 1 ns figures lie within 0.06 mV of the 0.5 ns ones, and both coarser limits move them by up to 0.44 mV, so the bench keeps 1 ns. The operating point takes about 0.5 s of each run and the transient the rest (1,205 points for a 1.05 us compare run).
 
 The first-cut core (before the segmented DAC) left 7 of 30 typical residuals beyond 1 mV, because its offset moved by up to 1.2 mV between the two common modes; doc/notes/core.md gives the redesign.
