@@ -46,8 +46,8 @@ Block figures that no row holds, all from the schematics:
 | sensor drop held, 2 to 150 uA, every corner | 11.9 to 17.7 mV | sensor_dc in `make test` |
 | sensor step per 15%, 0.5 to 150 uA, every corner | 4.2 to 7.5 mV | sensor_dc in `make test` |
 | tracking capacitor settled from 0.4 V above and from vss in 5 us, every corner | within 0.32 mV | settle in `make test` |
-| clamp voltage at 300 uA | 1.37 V typical, 1.56 V slow_cold (open) | clamp in `make test` |
-| highest lv oxide voltage at -5 dBm, fast_hot | 1.47 V | stress in `make test` |
+| clamp voltage at 300 uA | 1.21 V typical, 1.26 V slow_cold | clamp bench, `doc/notes/rectifier.md` |
+| highest lv oxide voltage at -5 dBm, fast_hot | 1.39 V | stress bench, `doc/notes/rectifier.md` |
 | untrimmed offset sigma, 30 samples at typical, slow_cold, fast_hot | 0.70, 0.70, 0.80 mV | trim in the CI run of commit 62ae169 |
 | trim DAC levels at typical: fine steps, fine range, coarse range | at most 0.36 mV, +-5.1 mV, +-36.2 mV | comparator bench, `doc/notes/core.md` |
 | trim DAC fine range at slow_cold | +-4.14 mV (open, plan 4.5 mV) | comparator in `make test` |
@@ -81,7 +81,7 @@ They are the logic's sequence and reset benches in Icarus, a short deck in which
 
 ![comparator layout](doc/figures/comparator_layout.png)
 
-The whole circuit holds 207 MOS instances: 60 in the rectifier, 5 in the clamp, 8 in the bias, 19 in the sensor, 16 in the timing cell, 83 in the sampling core and 16 in the kit inverters that drive the logic's outputs.
+The whole circuit holds 210 MOS instances: 60 in the rectifier, 8 in the clamp, 8 in the bias, 19 in the sensor, 16 in the timing cell, 83 in the sampling core and 16 in the kit inverters that drive the logic's outputs.
 
 A clean-clone CI run of commit 62ae169 took 5696 s (95 minutes) on this machine's 8 cores and 574 minutes of CPU (user and system time of `.ci/run`). For its first 7 minutes two single-thread settle runs of a sensor study ran beside it. `signoff run` took 5437 s for its rows and 250 s for its faults, and `make test` (104 passed, 0 failed) ran beside it for 23 minutes. The critical path is the whole search from reset, 90.6 minutes for 63.6 us at 120 ps. The CPU goes to the six whole-circuit step runs (32 to 37 minutes each at 100 ps), the 90 trim samples (about 2.2 minutes each at 1 ns steps), the 35 rectifier truth runs at 50 ps and the whole search. The verdict was SIGNOFF OPEN with 16 of 25 rows met, every miss a model row in `signoff/pending`, and faults 4 of 4 caught. The run misses the 75 minutes aimed at (`ci_wall_time` in `signoff/pending`), and the measurements behind it are in `doc/notes/integration.md`.
 

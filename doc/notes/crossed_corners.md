@@ -27,7 +27,7 @@ The locked corners pair slow transistors with slow passives at the cold end and 
 
 ## Results
 
-Every bench was run at every crossing by `make crossed` with the cells of commit 42817e6 on the schematics (9 minutes of wall time and 46 minutes of CPU on this machine, with a search step run and `make layout` beside it). Every row is met. Ten of the plan's budgets are missed, in three blocks.
+Every bench was run at every crossing by `make crossed` with the cells of commit 42817e6 on the schematics (9 minutes of wall time and 46 minutes of CPU on this machine, with a search step run and `make layout` beside it). Every row is met. The clamp was redrawn afterwards, and its two rows below come from the clamp bench run at each crossing with the new cell (`signoff sim signoff/crossed.toml clamp`, schematic). Three of the plan's budgets are missed, each at one crossing and each in a block of its own.
 
 | figure | slow_cold_high | fast_hot_low | slow_passives_fast | fast_passives_slow | limit |
 |---|---|---|---|---|---|
@@ -45,8 +45,8 @@ Every bench was run at every crossing by `make crossed` with the cells of commit
 | tracking capacitor error, worst of six | -0.12 mV | -0.27 mV | 0.05 mV | **-2.24 mV** | 0.5 mV |
 | switch resistance, cascade | 267 ohm | 243 ohm | 884 ohm | 160 ohm | 1000 ohm |
 | switch leakage | 0.16 nA | **13.6 nA** | 0.16 nA | 9.1 nA | 10 nA |
-| clamp voltage at 300 uA | **1.559 V** | 1.115 V | **1.559 V** | 1.115 V | 1.4 V |
-| clamp current at 1.0 V | 3.7 nA | 14.9 nA | 3.7 nA | 14.9 nA | 20 nA |
+| clamp voltage at 300 uA | 1.259 V | 1.087 V | 1.259 V | 1.087 V | 1.4 V |
+| clamp current at 1.0 V | 0.007 nA | 3.50 nA | 0.007 nA | 3.50 nA | 20 nA |
 | comparator wrong decisions, levels monotonic | 0, yes | 0, yes | 0, yes | 0, yes | 0, yes |
 | trim fine step, largest | 0.355 mV | 0.355 mV | 0.294 mV | 0.393 mV | 0.4 mV |
 | trim fine range, smaller side | 5.08 mV | 5.05 mV | **4.18 mV** | 5.58 mV | 4.5 mV |
@@ -56,7 +56,6 @@ What failed:
 
 - **Tracking capacitor at fast_passives_slow** (ff, wcs, 70 C, 1.32 V). From 0.4 V above, every current ends about 2 mV low, and from vss 0.48 to 1.38 mV low. A run at 2 uA with a 14 us window (private deck from the settle bench, schematic) shows why. The slew boost fires late, about 1 to 1.5 us after the edge, because pull_up_copy starts at the high supply and the boost's trip current (a fifth of a bias unit) is low with the slow resistors. The boost then carries sense 20 mV below its operating point at 3 us, and the loop pulls it back up with a time constant of about 1.1 us: -7.3 mV at 4 us, -1.94 mV at 5.5 us (the end of the window), -0.24 mV at 8 us and -0.02 mV at 11 us. This is the same overshoot that the mismatch runs showed (`sensor_settle_mismatch`), and it needs the boost to turn off before sense reaches its operating point. It is listed in `signoff/pending`.
 - **Switch leakage at fast_hot_low**, 13.6 nA against the plan's 10 nA, at ff, 70 C and 1.08 V. It is 9.1 nA at fast_passives_slow and within budget at the locked corners. Its cause has not been looked into yet, and it is listed in `signoff/pending`.
-- **Clamp voltage** at both slow crossings, 1.559 V, as at slow_cold (`clamp_limit`). The clamp runs on vstore alone, so the supply does not move it.
 - **Trim fine range** at slow_passives_fast, 4.18 mV, as at slow_cold (`trim_fine_range`), because the step follows n U_T and the pair's current.
 
 The lclk delay is set by an RC delay and follows the resistor corner more than the transistors: fast transistors with slow passives give 595 ns, and slow transistors with fast passives 395 ns. The slowest strobe (slow_cold_high) ends 232 ns after its clock edge, so in the trim bench the strobe after the 0.75 us edge ends by 0.98 us, and that bench reads its decision at 1.05 us.

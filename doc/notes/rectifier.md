@@ -70,13 +70,19 @@ The NMOS sources are on rgnd, so in break the cascade NMOS of each mux sits at V
 
 | device | size | reason |
 |---|---|---|
-| M1 detector | sg13_hv_pmos w=0.3u l=4u, diode-connected from vstore to g | sets the trip voltage together with M3 |
-| M2 sink | sg13_hv_nmos w=0.15u l=150u, gate on vstore | about 15 nA at 1 V at fast_hot, the standby current |
-| M4 pull-up | sg13_hv_pmos w=0.3u l=4u, gate on g | mirrors M1, so the pull-up tracks the detector current |
-| M3 pull-down | sg13_hv_nmos w=0.3u l=1u, gate on g | its threshold adds to M1's to set the trip |
-| M5 shunt | sg13_hv_pmos w=40u l=0.45u ng=4 | 300 uA within about 20 mV of the trip |
+| M1, M2 stack | sg13_hv_pmos w=1u l=1u each, diode-connected in series from vstore to g, each body on its own source | the stack's drop at M3's leakage, plus M4's threshold, sets the trip |
+| M3 leak | sg13_lv_nmos w=1u l=0.3u, gate and source on vss | the stack's only load, about 2 pA at the slow_cold trip and 2.7 nA at the fast_hot trip |
+| M4 comparator | sg13_hv_nmos w=0.6u l=0.45u, gate on g | its small gate keeps g light, so g can follow vstore on picoamps |
+| M5 pull-up | sg13_hv_pmos w=0.15u l=150u, gate on vss | 5 to 7 nA at the trip at every corner, and it holds h at vstore from power-up |
+| M6, M7 driver | sg13_hv_pmos w=2u l=0.45u, sg13_hv_nmos w=0.3u l=0.45u | inverter from h to the shunt gate k |
+| M8 shunt | sg13_hv_nmos w=20u l=0.45u ng=4 | 1.5 mA at 1.4 V at slow_cold, so 300 uA flows within 1 mV of the trip |
+| C1, C2 | 2 fF on g and h | wire load |
 
-The trip is at about V_SG(M1) + V_GS(M3). Every device is hv, so the clamp has no lv oxide to protect and its off current is a few pA per um.
+The stack conducts from vstore into g, and only M3's off-state leakage pulls g down, so g sits at vstore less the stack's drop at that leakage. The clamp trips when g is high enough for M4 to beat M5. h then falls, the inverter lifts k, and M8 sinks the excess. Below the trip the clamp draws M3's leakage and the little current that M4 still passes from M5 (3.5 nA at 1.0 V at fast_hot).
+
+The trip is the stack's drop plus V_GS(M4), and both thresholds fall from slow_cold to fast_hot. M3's leakage rises about 1350 times over the same span, which raises the stack's drop at fast_hot by nearly as much as its thresholds fall. The trip therefore moves by 0.17 V across the corners, where the sum of two thresholds at a fixed current moved by 0.44 V. The clamp runs from vstore alone and uses no resistor, so vdd and the passive corners do not move it.
+
+M3 is the clamp's only lv device. Its gate is on vss and its drain on g, which stays a stack drop below vstore (0.59 V at the slow_cold trip, 1.1 V with vstore at 1.8 V), so its oxide stays under 1.5 V.
 
 ## Switch and clamp figures
 
@@ -90,19 +96,48 @@ benches/rect_mux.sp drives seln from one group of rect_drive, holds the on-resis
 
 Each corner runs in about 2 s of wall time.
 
-benches/clamp.sp sweeps vstore from 0.8 to 1.8 V.
+benches/clamp.sp sweeps vstore from 0.8 to 1.8 V. The figures below are from the clamp bench on the schematic, the crossings with signoff/crossed.toml.
 
 | corner | vstore at 300 uA | current at 1.0 V | budget |
 |---|---|---|---|
-| slow_cold | 1.559 V | 3.7 nA | 1.4 V |
-| typical | 1.371 V | 6.5 nA | |
-| fast_hot | 1.115 V | 14.9 nA | 20 nA at fast_hot |
+| slow_cold | 1.259 V | 0.007 nA | 1.4 V |
+| typical | 1.213 V | 0.11 nA | |
+| fast_hot | 1.087 V | 3.50 nA | 20 nA at fast_hot |
+| slow_cold_high | 1.259 V | 0.007 nA | 1.4 V |
+| fast_hot_low | 1.087 V | 3.50 nA | 20 nA |
+| slow_passives_fast | 1.259 V | 0.007 nA | 1.4 V |
+| fast_passives_slow | 1.087 V | 3.50 nA | 20 nA |
 
-Each corner runs in about 1 s of wall time.
+Each corner runs in about 1 s of wall time. The previous clamp (a single hv PMOS diode on a long hv NMOS sink, an hv comparator and an hv PMOS shunt) gave 1.559, 1.371 and 1.115 V and 3.7, 6.5 and 14.9 nA at slow_cold, typical and fast_hot, and missed 1.4 V at slow_cold because its trip was the sum of two thresholds at a fixed current.
 
-Two earlier clamp forms failed at fast_hot and were dropped. A stack of two diode-connected lv PMOS into a long lv NMOS sink, driving an lv inverter and shunt, drew 150 to 850 nA at 1.0 V, because the lv PMOS stack conducts about 150 nA at 0.5 V per device and the inverter crowbars with its input at 0.1 to 0.2 V. An hv PMOS detector with a long lv NMOS sink drew 150 to 400 nA, because the sink was far stronger than the detector and held g low while the detector itself conducted. Moving the sink to a 150 um hv NMOS set the standby current.
+### Clamp attempts
 
-The clamp misses 1.4 V at slow_cold. Its trip is the sum of two thresholds, and each threshold moves by 0.16 to 0.2 V between slow_cold and fast_hot, so the trip moves by about 0.44 V against a window of 0.4 V between the standby limit at fast_hot and the clamp limit. The design puts the fast_hot standby current at 75% of its budget, and the slow_cold voltage is what is left.
+Each attempt below was run as a netlist of its own in place of the cell in private decks: the clamp bench's sweep at slow_cold, typical and fast_hot, and transients into a 1 nF store. Every one keeps M3's leakage as the stack's load.
+
+| attempt | vstore at 300 uA, slow_cold, typical, fast_hot | current at 1.0 V, fast_hot | why it was dropped |
+|---|---|---|---|
+| 1. two hv PMOS w=3u l=4u, leak w=3u l=0.13u, comparator w=0.3u l=1u against a 50 um pull-up, PMOS shunt on h | 1.334, 1.386, 1.309 V | 1.6 nA | meets both budgets, but 1.31 V at fast_hot would lift the stress figure past 1.5 V, which follows the peak of vstore |
+| 2. as 1 with the comparator at w=3u l=0.5u and a 150 um pull-up | 1.186, 1.209, 1.094 V | 2.9 nA | h drove the 40 um shunt gate directly and recovered on a few nA. With 100 uA into 1 nF for 5 us and then none, vstore peaked at 1.24 V at fast_hot and was then drained to 0.35 V within 40 us |
+| 3. as 2 with the inverter and an NMOS shunt | 1.165, 1.197, 1.081 V | 2.5 nA | h rose on the 150 um pull-up alone, so at slow_cold a start from 0 V with 5 uA into 1 nF stopped at 0.69 V with the shunt on. Moving the pull-up's gate to g did not help, because the large stack lifted g through its capacitance |
+| 4. two hv PMOS w=0.5u l=1u, leak w=3u l=0.13u, comparator w=3u l=0.5u against a 40 um pull-up with its gate on vss, inverter and NMOS shunt | 1.179, 1.210, 1.105 V | 4.2 nA | the least spread, but at slow_cold the stack runs on less than 1 pA, and 50 uA into 1 nF from 0 V overshot to 1.74 V |
+| 5. the cell as drawn (leak at l=0.3u, comparator w=0.6u) | 1.259, 1.213, 1.087 V | 3.5 nA | kept |
+
+Two forms that came before the previous clamp failed at fast_hot. A stack of two diode-connected lv PMOS into a long lv NMOS sink, driving an lv inverter and shunt, drew 150 to 850 nA at 1.0 V, because the lv PMOS stack conducts about 150 nA at 0.5 V per device and the inverter crowbars with its input at 0.1 to 0.2 V. An hv PMOS detector with a long lv NMOS sink drew 150 to 400 nA, because the sink was far stronger than the detector and held g low while the detector itself conducted.
+
+A longer leak device passes more current at slow_cold for the same current at fast_hot, but it compensates less. An off lv NMOS with w=1u and 1.0 V on its drain leaks 0.27 pA at slow_cold and 0.89 nA at fast_hot at l=0.13u, 2.9 pA and 4.9 nA at l=0.3u, and 9.7 pA and 6.3 nA at l=1u. With the leak at l=1u the slow_cold trip rose to 1.34 to 1.37 V, too close to 1.4 V, and a scan at l=5u to 20u gave a spread of 0.24 to 0.37 V. Attempt 5 takes l=0.3u as the balance.
+
+### Clamp transients
+
+Private decks with the cell's netlist and a 1 nF store, compared with the previous clamp:
+
+| case | slow_cold | typical | fast_hot |
+|---|---|---|---|
+| start from 0 V with 5 uA, peak | 1.47 V (1.56 V before) | 1.25 V (1.37 V) | 1.10 V (1.12 V) |
+| start from 0 V with 50 uA, peak | 1.65 V (1.60 V) | 1.35 V (1.41 V) | 1.13 V (1.17 V) |
+| held at 1.0 V, then 100 uA for 5 us, peak | 1.49 V (1.49 V) | 1.40 V (1.44 V) | 1.17 V (1.19 V) |
+| released at 1.45 V with no input, after 10 us | 0.69 V (1.45 V) | 0.61 V (0.27 V) | 0.87 V (0.32 V) |
+
+The detector runs on picoamps at slow_cold, so g follows a fast rise of vstore late, and vstore runs past the DC trip until the stack's current catches up. With 1 nF the overshoot at slow_cold is 0.21 V at 5 uA and 0.40 V at 50 uA. From 0 V with 50 uA at slow_cold the shunt also holds vstore near 0.8 V for about 9 us, until M5 has lifted h. g falls back just as slowly, which is why a store released far above the trip is drained below 1.0 V at slow_cold and typical.
 
 ## Match
 
@@ -164,22 +199,22 @@ The specification's 1 uA is met at every corner with a margin of more than five.
 
 A conducting device's oxide holds the gate against its inverted channel, which sits at the source and drain potentials, so the depletion layer under the channel takes the rest of the gate-to-body voltage. Gate to body therefore counts only while the channel is not inverted, that is while both V_GS and V_GD (V_SG and V_DG for a PMOS) are below 0.3 V.
 
-benches/stress.sp runs cfg 0 and cfg 4 at -5 dBm, first with the store held at 1.0 V and then released to the clamp and 1 nF, and judges the second microsecond of each 2 us run. It walks all 60 lv devices of the rectifier and prints `max_oxide_v`, the highest of gate to source and gate to drain over every device and time point, and of gate to body while the device is not inverted. It also prints gate to channel alone (`max_gate_channel_v`), gate to body at any time (`max_gate_body_v`) and gate to body while not inverted (`max_gate_body_open_v`). A released store starts at 1.1 V, the fast_hot clamp level, because from 1.0 V cfg 0 would need more than 10 us to get there. The clamp is all hv and has no lv oxide.
+benches/stress.sp runs cfg 0 and cfg 4 at -5 dBm, first with the store held at 1.0 V and then released to the clamp and 1 nF, and judges the second microsecond of each 2 us run. It walks all 60 lv devices of the rectifier and prints `max_oxide_v`, the highest of gate to source and gate to drain over every device and time point, and of gate to body while the device is not inverted. It also prints gate to channel alone (`max_gate_channel_v`), gate to body at any time (`max_gate_body_v`) and gate to body while not inverted (`max_gate_body_open_v`). A released store starts at 1.1 V, just above the fast_hot clamp level, because from 1.0 V cfg 0 would need more than 10 us to get there. The bench does not walk the clamp's one lv device (M3), whose oxide sees at most g.
 
-At fast_hot (wall time 241 s):
+At fast_hot with the current clamp (stress bench, schematic, wall time 437 s with other runs on the machine):
 
 | case | gate to channel | gate to body, not inverted | gate to body, any time | vstore |
 |---|---|---|---|---|
 | cfg 0, held | 1.342 V | 1.300 V | 1.642 V | 1.000 V |
-| cfg 0, released | 1.342 V | 1.422 V | 1.775 V | 1.123 V |
+| cfg 0, released | 1.342 V | 1.325 V | 1.671 V | 1.027 V |
 | cfg 4, held | 1.340 V | 1.306 V | 1.649 V | 1.002 V |
-| cfg 4, released | 1.340 V | 1.467 V | 1.822 V | 1.165 V |
+| cfg 4, released | 1.340 V | 1.392 V | 1.742 V | 1.089 V |
 
-`stress.max_oxide_v` is 1.467 V, 33 mV inside the 1.5 V limit. It comes from the peak diode of the unit at the top of a chain, whose gate x reaches vstore plus 0.3 V just before the channel inverts, with the body on vss. The margin therefore shrinks one for one with the peak of vstore, and the figure reaches 1.5 V with a released store at about 1.2 V. The gate-to-channel figure, 1.34 V, is set by the switch gates at vdd against a node at rgnd.
+`stress.max_oxide_v` is 1.392 V, 108 mV inside the 1.5 V limit. It comes from the peak diode of the unit at the top of a chain, whose gate x reaches vstore plus 0.3 V just before the channel inverts, with the body on vss. The margin therefore shrinks one for one with the peak of vstore, and the figure reaches 1.5 V with a released store at about 1.2 V. The gate-to-channel figure, 1.34 V, is set by the switch gates at vdd against a node at rgnd. With the previous clamp, whose 300 uA point at fast_hot was 1.115 V, the released cfg 4 store peaked at 1.165 V and the figure was 1.467 V.
 
 ## Known issues
 
-- The clamp misses 1.4 V at 300 uA at slow_cold (1.56 V), as described above. It is left for the corner work.
-- Once the clamp has tripped, its shunt gate recovers through M4 with about 15 nA, so the shunt stays on for several us after vstore falls below the trip. Started at 1.2 V with the store released, the clamp pulled vstore to about 0.86 V within 1 us. A held store does not see this.
+- At slow_cold the clamp's detector runs on a few picoamps, so a fast rise of vstore overshoots the DC trip (0.40 V with 50 uA into 1 nF, Clamp transients). A larger host store slows the rise, and the overshoot shrinks with it (0.21 V at 5 uA).
+- Once the clamp has tripped, g falls back only on M3's leakage, so the shunt stays on after vstore falls below the trip. Released at 1.2 V with no input, vstore settles at 0.95 V at fast_hot, and released at 1.45 V it ends at 0.61 to 0.87 V across the corners. A held store does not see this.
 - In these decks `max()` with one argument fails under signoff's header with the error "no function as max with that arity", while `max(a, b)` works. Use `vecmax()` for the largest element of a vector.
 - ngspice's `echo` drops the spaces around `=` after a word ending in gnd, so `rect_mux_r_rgnd` printed as `rect_mux_r_rgnd=284.4` and signoff did not read it. benches/rect_mux.sp now prints that name through a variable.

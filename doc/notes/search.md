@@ -26,7 +26,7 @@ The start and probe periods must match the ideal search. The decision must match
 
 ## Simulation settings and cost
 
-Trapezoidal integration with a 100 ps step limit, chosen on the ratio of neighbouring configurations' currents (`integration.md`). The rectifier runs that give the true currents use 50 ps. The whole circuit has 207 MOS instances: 60 in the rectifier, 5 in the clamp, 8 in the bias, 19 in the sensor, 16 in the timing cell, 83 in the sampling core (14 in sample_hold, 35 in the comparator, 34 in the trim DAC) and 16 in the kit inverters that drive the logic's outputs into the analog blocks. With the first-cut core (163 MOS) it cost 5.5 to 8 ms of CPU per time point, depending on the load of the machine. The whole search from reset runs at 120 ps (`integration.md`).
+Trapezoidal integration with a 100 ps step limit, chosen on the ratio of neighbouring configurations' currents (`integration.md`). The rectifier runs that give the true currents use 50 ps. The whole circuit has 210 MOS instances: 60 in the rectifier, 8 in the clamp, 8 in the bias, 19 in the sensor, 16 in the timing cell, 83 in the sampling core (14 in sample_hold, 35 in the comparator, 34 in the trim DAC) and 16 in the kit inverters that drive the logic's outputs into the analog blocks. With the first-cut core (163 MOS) it cost 5.5 to 8 ms of CPU per time point, depending on the load of the machine. The whole search from reset runs at 120 ps (`integration.md`).
 
 ## Results
 
