@@ -18,9 +18,10 @@ T {400 ohm at ss, 1 V drive} 450 -150 0 0 0.2 0.2 {}
 T {cascade gate} 0 20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {short L: low leakage, low rail} 228 48 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 1 {name=M2 l=0.2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 1 {name=M2 l=0.3u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {wide: carries mid rail at ss} 550 -55 0 0 0.2 0.2 {}
 T {well on a: no body effect} 550 -35 0 0 0.2 0.2 {}
+T {0.3u: half the off leak at 1.08 V, gate area kept} 550 15 0 0 0.2 0.2 {}
 T {break to rgnd} 150 195 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 150 0 1 {name=M4 l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {400 ohm at ss, leak bound} 410 162 0 0 0.2 0.2 {}

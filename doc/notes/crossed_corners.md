@@ -27,7 +27,7 @@ The locked corners pair slow transistors with slow passives at the cold end and 
 
 ## Results
 
-Every bench was run at every crossing by `make crossed` with the cells of commit 42817e6 on the schematics (9 minutes of wall time and 46 minutes of CPU on this machine, with a search step run and `make layout` beside it). Every row is met. Ten of the plan's budgets are missed, in three blocks.
+Every bench was run at every crossing by `make crossed` with the cells of commit 42817e6 on the schematics (9 minutes of wall time and 46 minutes of CPU on this machine, with a search step run and `make layout` beside it). Every row is met. Ten of the plan's budgets were missed in that run. The switch leakage at fast_hot_low has since been met by resizing the cascade PMOS of rect_mux, and the two rect_mux lines below are from the rect_mux bench rerun at every crossing with the new cell (schematic).
 
 | figure | slow_cold_high | fast_hot_low | slow_passives_fast | fast_passives_slow | limit |
 |---|---|---|---|---|---|
@@ -43,8 +43,8 @@ Every bench was run at every crossing by `make crossed` with the cells of commit
 | sense step per 15%, smallest | 4.18 mV | 5.08 mV | 4.18 mV | 5.12 mV | 3.6 mV |
 | sensor drop, largest | 16.2 mV | 14.9 mV | 18.8 mV | 11.0 mV | 20 mV |
 | tracking capacitor error, worst of six | -0.12 mV | -0.27 mV | 0.05 mV | **-2.24 mV** | 0.5 mV |
-| switch resistance, cascade | 267 ohm | 243 ohm | 884 ohm | 160 ohm | 1000 ohm |
-| switch leakage | 0.16 nA | **13.6 nA** | 0.16 nA | 9.1 nA | 10 nA |
+| switch resistance, cascade | 286 ohm | 269 ohm | 919 ohm | 168 ohm | 1000 ohm |
+| switch leakage | 0.14 nA | 9.09 nA | 0.14 nA | 8.76 nA | 10 nA |
 | clamp voltage at 300 uA | **1.559 V** | 1.115 V | **1.559 V** | 1.115 V | 1.4 V |
 | clamp current at 1.0 V | 3.7 nA | 14.9 nA | 3.7 nA | 14.9 nA | 20 nA |
 | comparator wrong decisions, levels monotonic | 0, yes | 0, yes | 0, yes | 0, yes | 0, yes |
@@ -55,7 +55,7 @@ Every bench was run at every crossing by `make crossed` with the cells of commit
 What failed:
 
 - **Tracking capacitor at fast_passives_slow** (ff, wcs, 70 C, 1.32 V). From 0.4 V above, every current ends about 2 mV low, and from vss 0.48 to 1.38 mV low. A run at 2 uA with a 14 us window (private deck from the settle bench, schematic) shows why. The slew boost fires late, about 1 to 1.5 us after the edge, because pull_up_copy starts at the high supply and the boost's trip current (a fifth of a bias unit) is low with the slow resistors. The boost then carries sense 20 mV below its operating point at 3 us, and the loop pulls it back up with a time constant of about 1.1 us: -7.3 mV at 4 us, -1.94 mV at 5.5 us (the end of the window), -0.24 mV at 8 us and -0.02 mV at 11 us. This is the same overshoot that the mismatch runs showed (`sensor_settle_mismatch`), and it needs the boost to turn off before sense reaches its operating point. It is listed in `signoff/pending`.
-- **Switch leakage at fast_hot_low**, 13.6 nA against the plan's 10 nA, at ff, 70 C and 1.08 V. It is 9.1 nA at fast_passives_slow and within budget at the locked corners. Its cause has not been looked into yet, and it is listed in `signoff/pending`.
+- **Switch leakage at fast_hot_low** was 13.6 nA against the plan's 10 nA with the earlier cell. At 1.08 V the off cascade PMOS has its gate only 80 mV above its source, and its channel carried 6.4 nA beside the 6.4 nA of the cascade NMOS. A longer cascade PMOS (w=80u l=0.3u, with the earlier gate area) brings it to 9.09 nA. The attempts and the current split are in the rectifier notes (Rectifier, switches and clamp, section Leakage at low supply).
 - **Clamp voltage** at both slow crossings, 1.559 V, as at slow_cold (`clamp_limit`). The clamp runs on vstore alone, so the supply does not move it.
 - **Trim fine range** at slow_passives_fast, 4.18 mV, as at slow_cold (`trim_fine_range`), because the step follows n U_T and the pair's current.
 

@@ -49,7 +49,7 @@ The ports are `a b vstore rgnd sel seln vss`, with seln from rect_drive.
 | device | size | reason |
 |---|---|---|
 | M1 cascade NMOS | sg13_lv_nmos w=5u l=0.13u | short channel for the highest threshold and least leakage, carries the low part of the chain |
-| M2 cascade PMOS | sg13_lv_pmos w=120u l=0.2u ng=12 | carries mid rail at slow_cold, where the NMOS is nearly off. Off, its gate is at vdd above vstore, so width costs no leakage |
+| M2 cascade PMOS | sg13_lv_pmos w=80u l=0.3u ng=8 | carries mid rail at slow_cold, where the NMOS is nearly off. Off, its gate is only 80 mV above vstore at vdd 1.08 V, and at 0.3 um it leaks less than half as much per unit of slow_cold conductance as at 0.2 um. The gate area is held at 24 um2 because it loads the chain node and slows the rise of cfg 0 |
 | M3 break PMOS to vstore | sg13_lv_pmos w=10u l=0.13u | 285 ohm at slow_cold with about 1 V of drive |
 | M4 break NMOS to rgnd | sg13_lv_nmos w=2.2u l=0.13u | 338 ohm at slow_cold, width bounded by its off leakage with rgnd 40 mV below its gate |
 
@@ -82,11 +82,14 @@ The trip is at about V_SG(M1) + V_GS(M3). Every device is hv, so the clamp has n
 
 benches/rect_mux.sp drives seln from one group of rect_drive, holds the on-resistances at 10 mV across each switch and sweeps the cascade node from 5% to 95% of vstore in 5% steps, with rgnd at -40 mV. The leakage is the largest current through any off path, the cascade gate in break with 1.04 V across it included.
 
+The table gives the rect_mux bench on the schematic at each corner. fast_hot_low is the crossing with ff transistors at 70 C and vdd 1.08 V, where the leakage is largest.
+
 | corner | R_on to vstore | R_on to rgnd | R_on cascade, worst node | off leakage | budget |
 |---|---|---|---|---|---|
-| slow_cold | 285 ohm | 338 ohm | 884 ohm | 0.16 nA | 400, 400, 1000 ohm |
-| typical | 244 ohm | 284 ohm | 264 ohm | 0.79 nA | |
-| fast_hot | 199 ohm | 284 ohm | 160 ohm | 9.1 nA | 10 nA |
+| slow_cold | 285 ohm | 338 ohm | 919 ohm | 0.14 nA | 400, 400, 1000 ohm |
+| typical | 244 ohm | 284 ohm | 288 ohm | 0.71 nA | |
+| fast_hot | 199 ohm | 284 ohm | 168 ohm | 8.76 nA | 10 nA |
+| fast_hot_low | 199 ohm | 347 ohm | 269 ohm | 9.09 nA | 10 nA |
 
 Each corner runs in about 2 s of wall time.
 
@@ -103,6 +106,40 @@ Each corner runs in about 1 s of wall time.
 Two earlier clamp forms failed at fast_hot and were dropped. A stack of two diode-connected lv PMOS into a long lv NMOS sink, driving an lv inverter and shunt, drew 150 to 850 nA at 1.0 V, because the lv PMOS stack conducts about 150 nA at 0.5 V per device and the inverter crowbars with its input at 0.1 to 0.2 V. An hv PMOS detector with a long lv NMOS sink drew 150 to 400 nA, because the sink was far stronger than the detector and held g low while the detector itself conducted. Moving the sink to a 150 um hv NMOS set the standby current.
 
 The clamp misses 1.4 V at slow_cold. Its trip is the sum of two thresholds, and each threshold moves by 0.16 to 0.2 V between slow_cold and fast_hot, so the trip moves by about 0.44 V against a window of 0.4 V between the standby limit at fast_hot and the clamp limit. The design puts the fast_hot standby current at 75% of its budget, and the slow_cold voltage is what is left.
+
+### Leakage at low supply
+
+The leakage figure is the larger of two states of the bench. In break, a is held at vstore and b at rgnd, and the current into b crosses both cascade devices. In cascade, the largest current comes with a and b at 0.95 of vstore, where b loses current to rgnd through the off M4, whose gate on sel sits 40 mV above its source, and to sel through the gate oxide of the conducting M2. The split below was taken from the rect_mux bench circuit with a zero-volt source at every device terminal (schematic). Currents are in nA.
+
+| state | path | M2 120u/0.2u, fast_hot | M2 120u/0.2u, fast_hot_low | M2 80u/0.3u, fast_hot | M2 80u/0.3u, fast_hot_low |
+|---|---|---|---|---|---|
+| break | M1 channel, V_GS = 0 | 6.40 | 6.40 | 6.40 | 6.40 |
+| break | M2 channel, gate and drain junction | 1.25 | 7.09 | 0.82 | 2.57 |
+| break | M4 gate | 0.42 | 0.12 | 0.42 | 0.12 |
+| break | into b | 8.06 | 13.61 | 7.64 | 9.09 |
+| cascade at 0.95 V | M4 channel | 6.82 | 6.82 | 6.82 | 6.82 |
+| cascade at 0.95 V | M2 gate, b side | 2.32 | 2.32 | 1.94 | 1.94 |
+| cascade at 0.95 V | out of b | 9.14 | 9.14 | 8.76 | 8.76 |
+
+At vdd 1.08 V the off M2 has its gate only 80 mV above its source, against 320 mV at 1.32 V. With the earlier 120u/0.2u device, 6.42 nA of its 7.09 nA at fast_hot_low was channel current, as much as M1 carries at V_GS = 0, and the break state rose from 8.06 to 13.61 nA. At fast_hot the same channel carries less than 0.05 nA, so there the figure was set by the cascade state, which does not depend on vdd.
+
+The PMOS leaks less at a longer channel, while its conductance at slow_cold mid rail peaks near 0.3 to 0.4 um. Per um of a single 10 um finger, the leakage at V_SG = -80 mV with 1.04 V across (ff, 70 C) and the conductance at V_SG = 0.4 V (ss, 0 C) are 0.059 nA and 1.88 uS at 0.2 um, and 0.032 nA and 2.37 uS at 0.3 um. Three sizes were tried on the rect_mux bench (schematic):
+
+1. L of 0.3 to 0.7 um at w=120u. The break state at fast_hot_low fell to 10.4 nA at 0.3 um, but the gate area grew with L, and so did M2's gate current in cascade. The figure was 10.3 nA at 0.4 um and 12.1 nA at 0.7 um.
+2. w=100u l=0.35u ng=10 gave 9.50 nA at fast_hot_low and at fast_hot and 874 ohm at slow_cold. Its gate is 35 um2 against 24 um2 before, and the extra load on the chain nodes slows the rise of cfg 0, which has not settled by 3 us at -15 dBm. rect_config at cfg 0 and -15 dBm fell by 0.95% at typical and by 1.56% at slow_cold (drift 7.0 to 7.6%), more than the 1% a switch change may cost, while the third size, with the earlier gate area, lost less than 0.1%.
+3. w=80u l=0.3u ng=8, with the gate area of the earlier device. This size is kept. It gives 9.09 nA at fast_hot_low, and the worst cascade resistance at slow_cold rises from 884 to 919 ohm, inside the 1000 ohm budget.
+
+rect_config at -15 dBm (schematic, run directly in ngspice with `.param cfg=N prf_dbm=-15` appended, 106 to 149 s each) falls by at most 0.09% with the kept size. Currents are in uA.
+
+| cfg | typical, 120u/0.2u | typical, 80u/0.3u | slow_cold, 120u/0.2u | slow_cold, 80u/0.3u |
+|---|---|---|---|---|
+| 0 | 1.5150 | 1.5141 | 0.9560 | 0.9551 |
+| 1 | 2.5305 | 2.5289 | 1.5381 | 1.5368 |
+| 2 | 2.8783 | 2.8770 | 1.5437 | 1.5428 |
+| 3 | 2.7018 | 2.7010 | 1.1842 | 1.1840 |
+| 4 | 1.4005 | 1.4000 | 0.2704 | 0.2703 |
+
+The leakage at fast_hot_low is now set by M1 at V_GS = 0 (6.40 nA), which is already at its lowest-leakage length, and by the cascade state through M4. A further cut would need M4's gate to sit at rgnd when off, as the rect_drive outputs do for M1, which takes one more inverter per group and one more rect_mux port.
 
 ## Match
 
@@ -124,7 +161,7 @@ rect_config prints `drift_pct`, the change of the output current between the ave
 
 ## Output current per configuration
 
-rect_config at typical, output current into the host store in uA, averaged from 2 to 3 us after the computed start, with the shared select drivers. The table was made by running rect_config's deck directly in ngspice with the current netlists of rect_unit, rect_mux and rect_drive, once per entry, with `.param cfg=N prf_dbm=P vstore=V` appended. Each run took 58 to 94 s of wall time, two at a time.
+rect_config at typical, output current into the host store in uA, averaged from 2 to 3 us after the computed start, with the shared select drivers. The table was made by running rect_config's deck directly in ngspice with the current netlists of rect_unit, rect_mux and rect_drive, once per entry, with `.param cfg=N prf_dbm=P vstore=V` appended. Each run took 58 to 94 s of wall time, two at a time. The cascade PMOS was resized after this table was made (see Leakage at low supply), which lowers the -15 dBm currents by at most 0.09%.
 
 | cfg | stages | -18 dBm | -15 dBm | -13 dBm | -10 dBm | -5 dBm | -10 dBm into 1.04 V |
 |---|---|---|---|---|---|---|---|
@@ -175,7 +212,7 @@ At fast_hot (wall time 241 s):
 | cfg 4, held | 1.340 V | 1.306 V | 1.649 V | 1.002 V |
 | cfg 4, released | 1.340 V | 1.467 V | 1.822 V | 1.165 V |
 
-`stress.max_oxide_v` is 1.467 V, 33 mV inside the 1.5 V limit. It comes from the peak diode of the unit at the top of a chain, whose gate x reaches vstore plus 0.3 V just before the channel inverts, with the body on vss. The margin therefore shrinks one for one with the peak of vstore, and the figure reaches 1.5 V with a released store at about 1.2 V. The gate-to-channel figure, 1.34 V, is set by the switch gates at vdd against a node at rgnd.
+`stress.max_oxide_v` is 1.467 V, 33 mV inside the 1.5 V limit. The stress bench was rerun at fast_hot with the earlier and the resized cascade PMOS (see Leakage at low supply), and every figure moved by at most 0.5 mV, with `max_oxide_v` at 1.467 V in both. It comes from the peak diode of the unit at the top of a chain, whose gate x reaches vstore plus 0.3 V just before the channel inverts, with the body on vss. The margin therefore shrinks one for one with the peak of vstore, and the figure reaches 1.5 V with a released store at about 1.2 V. The gate-to-channel figure, 1.34 V, is set by the switch gates at vdd against a node at rgnd.
 
 ## Known issues
 
