@@ -152,6 +152,8 @@ proc terminal_above {x h net} {
 # place MIM units right of the PMOS row, one bottom plate per group
 # Each unit brings its top plate down on TopMetal1 to an island below the plate,
 # because Via4 must keep 0.81 um from the MIM and TopMetal1 must not cross another unit.
+# The top plate is contacted only under that 1.64 um strap. TopMetal1 over the whole
+# unit coupled neighbouring units by about 1 fF per edge, which is ha to hb.
 proc capacitors {plates} {
     set x [expr {$::right + 3.0}]
     foreach plate $plates {
@@ -164,7 +166,7 @@ proc capacitors {plates} {
         foreach top $tops {
             set middle [expr {$x + $size / 2.0}]
             above mimcap $x 2.4 [expr {$x + $size}] [expr {2.4 + $size}]
-            above mimcc [expr {$x + 0.2}] 2.6 [expr {$x + $size - 0.2}] [expr {2.2 + $size}]
+            above mimcc [expr {$middle - 0.82}] 2.6 [expr {$middle + 0.82}] [expr {2.2 + $size}]
             above m6 [expr {$middle - 0.82}] 0.0 [expr {$middle + 0.82}] 3.1
             above m5 [expr {$middle - 0.82}] 0.2 [expr {$middle + 0.82}] 1.2
             above via5 [expr {$middle - 0.31}] 0.39 [expr {$middle + 0.31}] 1.01
@@ -177,49 +179,124 @@ proc capacitors {plates} {
     }
 }
 
-# assign the channel tracks, left edge first, one net per span
-proc channel {} {
+# assign the channel tracks in groups from the bottom up
+# A group * packs every net that no other group names, left edge first. Any other
+# group gets one track per entry, all as long as the group's longest span, so that
+# the nets of a pair carry equal wiring. An entry =net is a shield track on that
+# net, and a group of shields alone spans the groups on both sides of it.
+proc channel {order} {
     set xs {}
     foreach pin $::pins {
         dict lappend xs [lindex $pin 2] [lindex $pin 0]
     }
     set spans {}
     dict for {net list} $xs {
-        lappend spans [list $net [tcl::mathfunc::min {*}$list] [tcl::mathfunc::max {*}$list]]
+        dict set spans $net [list [tcl::mathfunc::min {*}$list] [tcl::mathfunc::max {*}$list]]
     }
-    set ends {}
+    set named [lsearch -all -inline -not [concat {*}$order] {[=*]*}]
     set ::tracks {}
-    foreach span [lsort -real -index 1 $spans] {
-        lassign $span net low high
-        set index 0
-        while {$index < [llength $ends] && [lindex $ends $index] + 1.0 > $low} {
-            incr index
+    set ::shields {}
+    set count 0
+    set position -1
+    foreach group $order {
+        incr position
+        if {$group eq "*"} {
+            set ends {}
+            set rest [lsort -real -index 1 [lmap {net span} $spans {
+                if {$net in $named} continue
+                list $net {*}$span
+            }]]
+            foreach span $rest {
+                lassign $span net low high
+                set index 0
+                while {$index < [llength $ends] && [lindex $ends $index] + 1.0 > $low} {
+                    incr index
+                }
+                if {$index == [llength $ends]} {
+                    lappend ends $high
+                } else {
+                    lset ends $index $high
+                }
+                dict set ::tracks $net [list [expr {$count + $index}] $low $high]
+            }
+            incr count [llength $ends]
+            continue
         }
-        if {$index == [llength $ends]} {
-            lappend ends $high
-        } else {
-            lset ends $index $high
+        set lows {}
+        set highs {}
+        set nets [lsearch -all -inline -not $group =*]
+        if {$nets eq {}} {
+            set nets [lsearch -all -inline -not [concat \
+                [lindex $order $position-1] [lindex $order $position+1]] {[=*]*}]
         }
-        dict set ::tracks $net [list $index $low $high]
+        foreach net $nets {
+            lappend lows [lindex [dict get $spans $net] 0]
+            lappend highs [lindex [dict get $spans $net] 1]
+        }
+        set low [tcl::mathfunc::min {*}$lows]
+        set high [tcl::mathfunc::max {*}$highs]
+        foreach entry $group {
+            if {[string match =* $entry]} {
+                lappend ::shields [list [string range $entry 1 end] $count \
+                    [expr {$low - 0.5}] [expr {$high + 0.5}]]
+            } else {
+                dict set ::tracks $entry [list $count $low $high]
+            }
+            incr count
+        }
     }
-    return [llength $ends]
+    return $count
 }
 
 # draw the stubs, vias and tracks, and label the ports
 proc wires {bottom ports} {
     set ::base 0
     set ::dir 1
+
+    # tie each shield to the nearest terminal of its net under it
+    set ties {}
+    foreach shield $::shields {
+        lassign $shield net index low high
+        set y [expr {$bottom + 0.5 * $index}]
+        set best {}
+        set distance 1e9
+        foreach pin $::pins {
+            lassign $pin x height name
+            if {$name eq $net && $x > $low + 0.2 && $x < $high - 0.2
+                    && abs($height - $y) < $distance} {
+                set best $pin
+                set distance [expr {abs($height - $y)}]
+            }
+        }
+        if {$best eq {}} {
+            error "no $net terminal under the shield on track $index"
+        }
+        dict lappend ties $best $y
+        rect m3 [expr {$low - 0.35}] [expr {$y - 0.11}] [expr {$high + 0.35}] [expr {$y + 0.11}]
+    }
+
+    # run each stub to its track and through its shields
     foreach pin $::pins {
         lassign $pin x y net side
-        set track [expr {$bottom + 0.5 * [lindex [dict get $::tracks $net] 0]}]
+        set levels [list [expr {$bottom + 0.5 * [lindex [dict get $::tracks $net] 0]}]]
+        if {[dict exists $ties $pin]} {
+            lappend levels {*}[dict get $ties $pin]
+        }
         if {$side > 0} {
+            set track [tcl::mathfunc::max {*}$levels]
             rect m2 [expr {$x - 0.11}] [expr {$y - 0.15}] [expr {$x + 0.11}] [expr {$track + 0.15}]
-            square via2 $x $track 0.1
+            foreach level $levels {
+                square via2 $x $level 0.1
+            }
         } else {
+            set track [tcl::mathfunc::min {*}$levels]
             rect m4 [expr {$x - 0.11}] [expr {$track - 0.15}] [expr {$x + 0.11}] [expr {$y + 0.15}]
-            square via3 $x $track 0.1
+            foreach level $levels {
+                square via3 $x $level 0.1
+            }
         }
     }
+
     dict for {net track} $::tracks {
         lassign $track index low high
         set y [expr {$bottom + 0.5 * $index}]
@@ -232,7 +309,7 @@ proc wires {bottom ports} {
 }
 
 # draw, check, write and extract one cell
-proc cell {name ports nmos pmos {plates {}}} {
+proc cell {name ports nmos pmos {plates {}} {order *}} {
     puts "layout: drawing $name"
     file delete $name.mag
     load $name -silent
@@ -249,7 +326,7 @@ proc cell {name ports nmos pmos {plates {}}} {
     set pmos_edge [row $pmos]
     set ::edge $pmos_edge
     capacitors $plates
-    set count [channel]
+    set count [channel $order]
 
     # draw the rows around the channel
     set ::dry 0
@@ -285,16 +362,20 @@ proc cell {name ports nmos pmos {plates {}}} {
 # draw the comparator
 # The strobe gates stay together at the left end. Strobe reaches only gates in this
 # cell, and a long Metal3 track on it breaks the antenna ratio (Ant.b, 200).
+# The latch sits next to its precharge devices to keep outp and outn short. Every
+# pair has its own tracks between shields, and inp and inn are ha and hb in the core.
+# Keep vdd at the outer ends of M12 and M13 and outn first in M9 and M10. Each fF of
+# imbalance on outp or outn, from a neighbour or a longer stub, is about 0.8 mV of offset.
 cell comparator {vdd vss inp inn strobe decision intp intn} {
     {nmos vss
         {MNs          0.3  0.13 enable_n strobe vss}
         {M11          0.3  0.13 tail enable_n vss}
-        {M7,M8        0.3  0.13 intp enable_n vss enable_n intn}
-        {MA,MB        1.5  4    xp intp vss intn xn}
         {M5           2    0.5  xp outn outp}
         {M6           2    0.5  outn outp xn}
         {MDn1,MDn2    0.15 0.13 decided outp net1 outn vss}
         {MBpn,MBnn    0.15 0.13 net3 outp vss outn net4}
+        {M7,M8        0.3  0.13 intp enable_n vss enable_n intn}
+        {MA,MB        1.5  4    xp intp vss intn xn}
         {MSr,MSs      0.3  0.13 latched net3 vss net4 held_n}
         {MQn,MHn      0.15 0.13 latched held_n vss latched held_n}
         {MOn          0.5  0.13 decision held_n vss}
@@ -302,17 +383,27 @@ cell comparator {vdd vss inp inn strobe decision intp intn} {
 } {
     {pmos vdd
         {MPs          0.5  0.13 enable_n strobe vdd}
-        {M12,M13      0.3  0.13 xp strobe vdd strobe xn}
-        {M9,M10       0.3  0.13 outp strobe vdd strobe outn}
-        {MT           0.15 2    vdd enable_n net2}
-        {MT2          0.5  0.13 net2 decided tail}
-        {M1,M2        2.5  2    [centroid tail inp intp inn intn tail]}
+        {M12          0.3  0.13 vdd strobe xp}
+        {M13          0.3  0.13 xn strobe vdd}
+        {M9,M10       0.3  0.13 outn strobe vdd strobe outp}
         {M3,M4        1    0.3  outp outn vdd outp outn}
         {MDp1,MDp2    0.15 0.13 decided outp vdd outn decided}
         {MBpp,MBnp    0.15 0.13 net3 outp vdd outn net4}
+        {MT           0.15 2    vdd enable_n net2}
+        {MT2          0.5  0.13 net2 decided tail}
+        {M1,M2        2.5  2    [centroid tail inp intp inn intn tail]}
         {MQp,MHp      0.15 1    latched held_n vdd latched held_n}
         {MOp          1    0.13 decision held_n vdd}
     }
+} {} {
+    *
+    {=vss}
+    {intp =vss intn}
+    {=vss}
+    {outp =vdd outn}
+    {=vdd}
+    {inp =vss inn}
+    {=vss}
 }
 
 # draw the trim DAC
@@ -338,6 +429,8 @@ cell trim_dac {vdd vss intp intn trim0 trim1 trim2 trim3 trim4} {
 }
 
 # draw the sample and hold
+# The held nodes run between vss shields below every switching track, so that only
+# the stubs of their own switches come near them.
 cell sample_hold {vdd vss sense clk phase both ha hb} {
     {nmos vss
         {MSNa         0.3  0.13 select_a phase both}
@@ -365,6 +458,10 @@ cell sample_hold {vdd vss sense clk phase both ha hb} {
     {clk_n 5    {top_a}}
     {vss   12.9 {ha hb hb ha hb ha ha hb}}
     {clk_n 5    {top_b}}
+} {
+    {gate_a gate_b sense}
+    {=vss ha =vss hb =vss}
+    *
 }
 
 quit -noprompt

@@ -8,13 +8,21 @@ Each cell is two device rows around a routing channel. The NMOS row lies below t
 
 A device table entry is one diffusion strip: a name, the finger width and length, then nets that alternate between diffusion and gate. `{M3,M4 1 0.3 outp outn vdd outp outn}` is the latch PMOS pair with a shared vdd source. The devices are painted directly rather than placed with the kit's device generators, so that every source, drain and gate contact lands on its own x position, at least 0.5 um from the next one. Contacts are placed every 0.5 um or every `0.23 um + L/2`, whichever is larger.
 
-Every terminal is wired to the channel by a straight vertical stub. NMOS stubs are on Metal2, and PMOS stubs are on Metal4 from a stacked Via1 to Via3, so stubs from the two rows never meet even at the same x. Each net has one horizontal Metal3 track in the channel, and nets whose spans do not overlap share a track (left-edge assignment). A dry run of the rows fixes the track count before anything is painted. The ports are labels on their tracks.
+Every terminal is wired to the channel by a straight vertical stub. NMOS stubs are on Metal2, and PMOS stubs are on Metal4 from a stacked Via1 to Via3, so stubs from the two rows never meet even at the same x. Each net has one horizontal Metal3 track in the channel. A dry run of the rows fixes the track count before anything is painted. The ports are labels on their tracks.
+
+The channel is filled in groups from the NMOS side up, in the order each cell gives. The group `*` holds every net that no other group names, and nets whose spans do not overlap share a track (left-edge assignment). Any other group gives each of its entries a track of its own, and all of them as long as the longest span in the group, so the two nets of a pair see the same length and the same neighbours. An entry `=vss` or `=vdd` is a shield track on that supply, 0.5 um longer than the group at each end. A group of shields alone spans the groups above and below it. Each shield is tied by extending the nearest stub of its own net that lies under it, with a via where the stub crosses the shield. The script stops with an error if no such stub exists.
+
+| cell | channel groups, NMOS side first |
+|---|---|
+| comparator | `*`, then shield, intp, shield, intn, shield, outp, shield, outn, shield, inp, shield, inn, shield |
+| sample_hold | gate_a, gate_b and sense, then shield, ha, shield, hb, shield, then `*` |
+| trim_dac | `*` only |
 
 | cell | size (um) | schematic devices | drawn fingers and units | channel tracks |
 |---|---|---|---|---|
-| comparator | 53.9 x 15.7 | 35 MOS | 41 fingers and 2 dummies | 14 |
+| comparator | 54.7 x 19.7 | 35 MOS | 41 fingers and 2 dummies | 22 |
 | trim_dac | 120.3 x 13.5 | 34 MOS | 86 fingers | 15 |
-| sample_hold | 151.6 x 23.1 | 14 MOS, 4 MIM | 14 fingers, 10 MIM units | 8 |
+| sample_hold | 151.6 x 27.1 | 14 MOS, 4 MIM | 14 fingers, 10 MIM units | 16 |
 
 The trim DAC is long because the two 20 um long pull-downs (MLh, MLl) lie in the NMOS row, and the sample and hold is long because its eight hold units and two boost capacitors sit in one row to the right of the PMOS row.
 
@@ -22,11 +30,80 @@ The trim DAC is long because the two 20 um long pull-downs (MLh, MLl) lie in the
 
 The comparator's input pair (M1, M2) is one strip of eight active fingers in the order A A B B B B A A, with a dummy finger at each end. Every drain finger pair (intp or intn) lies between two tail sources, so the two integration nodes carry the same diffusion area, and the centroids of both devices coincide. Each side is drawn as four fingers of 2.5 um by 2 um. The schematic has two fingers of 5 um, which has the same total width and gate area, and netgen adds parallel fingers before it compares. The dummies have their gates and both diffusions on the tail, so they never conduct and add only a fixed load to the tail. The sign-off LVS drops a dummy only when all three terminals are on one net, and a first cut with the dummy gates on vdd failed it.
 
-The other matched pairs are drawn as mirrored strips. M3 and M4 share their vdd source, MA and MB share their vss source, and M5 and M6 lie side by side with their drains inward.
+The other matched pairs are drawn as mirrored strips. M3 and M4 share their vdd source, MA and MB share their vss source, and M5 and M6 lie side by side with their drains inward. The latch (M5, M6, M3, M4), the NAND that opens the tail and the output buffers sit at the left end of both rows next to the precharge devices, which keeps outp and outn about 11 um long. M12 and M13 are two strips with vdd at their outer ends, so that no latch source stub runs beside an output stub in the PMOS row. The integration and input nodes still span the input pair.
 
-Each 1 pF hold capacitor (25.8 um square) is split into four units of 12.9 um square, which keeps the area exactly. The eight units sit on one shared vss bottom plate in the order A B B A B A A B, which has its centroid in the middle for both sides, and the boost capacitors (CBa, CBb) sit at the two ends. Each unit brings its top plate down on TopMetal1 to its own stub, so that both sides see the same wiring.
+Every pair of the comparator (intp and intn, outp and outn, inp and inn) runs on tracks of equal length with a shield between the two nets and on either side, so each net has a supply on both sides. The shield between inp and inn matters in the core, where they are ha and hb.
+
+Each 1 pF hold capacitor (25.8 um square) is split into four units of 12.9 um square, which keeps the area exactly. The eight units sit on one shared vss bottom plate in the order A B B A B A A B, which has its centroid in the middle for both sides, and the boost capacitors (CBa, CBb) sit at the two ends. Each unit brings its top plate down on TopMetal1 to its own stub, so that both sides see the same wiring. The top plate is contacted only under that 1.64 um wide TopMetal1 strap, so neighbouring units are about 12.8 um apart on TopMetal1.
+
+The ha and hb tracks run between three vss shields. The shields are tied through the Metal4 stub of the hold array's bottom plate. Only gate_a, gate_b and sense lie below them, because their stubs from MSa and MSb would otherwise run up through the held tracks. Every other track, clk_n, top_a and top_b among them, lies above the top shield.
 
 All fine trim units of one integration node share one diffusion strip (31 fingers of 0.15 um by 0.13 um), so every unit is a copy of the same finger.
+
+## Extracted coupling
+
+The figures below come from the netlist that `signoff run` extracts for each cell (Magic, capacitance with coupling, no wire resistance). Each figure is the sum of the C lines between two nets, or over every line of one net for a total. The earlier figures are from the layout of commit 2adaa3e, extracted the same way with `signoff extract`.
+
+Sample and hold, coupling of each held node (fF):
+
+| net | ha, 2adaa3e | hb, 2adaa3e | ha | hb |
+|---|---|---|---|---|
+| clk_n | 16.44 | 18.41 | 0.20 | 0.20 |
+| top_a | 0.24 | 0.47 | 0.00 | 0.00 |
+| top_b | 0.05 | 6.00 | 0.15 | 0.15 |
+| gate_a | 0.55 | 0.01 | 0.22 | 0.00 |
+| gate_b | 0.20 | 0.21 | 0.23 | 0.29 |
+| sense | 0.28 | 0.20 | 0.16 | 0.12 |
+| clk | 0.14 | 0.00 | 0.07 | 0.02 |
+| the other held node | 4.75 | 4.75 | 0.17 | 0.17 |
+| vss | 15.99 | 12.91 | 46.08 | 46.07 |
+| total | 38.62 | 42.96 | 47.28 | 47.03 |
+
+The shields move about 30 fF from the switching nets to vss, which is 3% of the hold capacitor. The coupling of ha to gate_a and of hb to gate_b comes from each switch's own gate stub beside its drain stub, and acts as a little more gate to drain overlap. The drain of MSa lies left of both gate contacts, and both gate tracks come from the left, so only ha crosses the gate_b track (0.23 fF). Gate_b is back at vss when ha is read, so this crossing leaves no net change on ha.
+
+`signoff run signoff/sample_hold.toml` passes (DRC, LVS, extraction and the hold bench on the extracted cell, 166.7 fF of wiring in all). Its hold bench (`benches/hold.sp`) runs the core with the extracted sample and hold at 70 C. It holds ha at a sense level of 0.05 V and of 0.45 V and reads it at 15.04 and 35.04 us, while hb is sampled in between. The bound is 0.5 mV, and at commit 2adaa3e the same run gave +1.47 to +1.60 mV.
+
+| corner, 70 C | droop at 0.05 V (mV) | droop at 0.45 V (mV) |
+|---|---|---|
+| typical | +0.093 | +0.086 |
+| slow_cold | +0.061 | +0.109 |
+| fast_hot | +0.078 | -0.117 |
+
+Comparator, total capacitance of each net of a pair (fF):
+
+| pair | 2adaa3e | now |
+|---|---|---|
+| intp, intn | 14.80, 13.08 | 16.14, 16.00 |
+| outp, outn | 27.57, 24.36 | 22.30, 22.65 |
+| inp, inn | 13.99, 9.39 | 12.15, 11.51 |
+| xp, xn | 9.38, 9.80 | 9.99, 11.27 |
+| net3, net4 | 10.23, 12.85 | 10.15, 10.16 |
+
+The latch moved next to its precharge devices, which shortened outp and outn from about 40 um to 11 um of track. The shields add back part of what the shorter tracks save, because every stub still crosses most of the channel. The two nets of each pair see the same length and the same supplies beside them, but their stubs differ. The net on the lower out track carries about 1.1 fF more than the one above, whichever net it is. Mirroring M9 and M10 (outn first) puts that back to within 0.35 fF. xp and xn are still packed with the other nets, and xn carries 1.3 fF more.
+
+`signoff run signoff/comparator.toml --only lvs,drc,pex` passes all three checks, with 206.4 fF of wiring in all (167.7 fF at 2adaa3e).
+
+The comparator bench (`benches/comparator.sp`) was run on the extracted comparator with `signoff sim signoff/comparator.toml comparator`, one corner at a time.
+
+| figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| wrong decisions | 2 of 12 | 1 of the first 8 | 1 of 12 |
+| slowest regeneration (ns) | 60.3 | 73.5 in the first 8 | 48.5 |
+| offset at code 16 (mV) | not reached | not reached | 0.21 |
+| charge per decision (fC) | not reached | not reached | 517 |
+| stops at | code 16 sits at mid-rail | no regeneration at 0.45 V, +1 mV | runs to the end |
+
+The offset at fast_hot equals the schematic's half step (0.21 mV), so the layout adds no measurable offset there. The regeneration still takes about twice as long as on the schematic (31.9 ns at typical, 25.8 ns at fast_hot), and at slow_cold it outlasts the strobe at 0.45 V, because outp and outn each carry about 22 fF against a few fF of devices. A bisection that brings the input close to the trip point then leaves the latch undecided at the end of the 100 ns strobe, which is the failure at typical. Every wrong decision is at -0.3 mV. The wiring also raises the charge per decision at fast_hot to 517 fC, above the 500 fC bound.
+
+## Design notes
+
+- The first channel packed every net by left edge. It put clk_n between ha and hb and top_b beside hb along the whole hold array (16 to 18 fF and 6 fF), and the hold bench gave +1.47 to +1.60 mV. The held tracks now run between vss shields.
+- With the channel shielded, ha to hb stayed at 4.7 fF. TopMetal1 covered each hold unit and lay 1.9 um from the next unit's at five A to B boundaries. Contacting the top plate only under the strap brought it to 0.17 fF.
+- Pairs on adjacent tracks with no shield between them gave intp to intn 6.9 fF, outp to outn 12.6 fF and inp to inn 6.8 fF. The first two count twice against a differential signal, and inp to inn is ha to hb in the core.
+- The out pair at the NMOS side of the channel gave 26.9 and 27.8 fF, against 22.5 fF above the packed nets.
+- MSa and MSb drawn as two 0.5 um fingers each around their drains removed the cross coupling to the other gate (0.02 fF) but raised the own gate couplings to 0.41 and 0.57 fF. The single strip was kept.
+- A vdd shield between inp and inn had no vdd stub under it, since the input pair has none, and the script stopped. The shields around the input pair are on vss.
+- Balancing the out totals (22.34 and 22.59 fF) by mirroring M5 and M6 and by putting outn first in M9 and M10 set xn beside outn at the end of the M12 and M13 strip. The comparator bench at fast_hot gave an offset of 1.75 mV and six wrong decisions. With M12 and M13 split, the offset was +1.06 mV for out totals of 23.64 and 22.60 fF, and -0.62 mV with the two out tracks swapped (22.49 and 23.64 fF), which is about 0.8 mV per fF on an output. Putting outn first in M9 and M10 then balanced the totals (22.30 and 22.65 fF) and gave 0.21 mV.
 
 ## Running
 
@@ -83,5 +160,6 @@ Magic warns once for every device whose source and drain are one net while it ex
 ## Not done yet
 
 - The core assembly: the three cells are separate, and ha, hb, intp and intn are not wired between them.
-- Parasitic extraction and post-layout simulation.
+- A comparator that decides on its extracted layout. outp and outn need wiring of a few fF, for example a local connection between the latch devices of the two rows outside the channel, or a stronger latch.
+- Balancing xp and xn, which are still packed with the other nets.
 - A more compact floorplan: a 2 by 4 array of hold units would roughly halve the width of the sample and hold but needs TopMetal1 routing between the columns, and the trim DAC's long pull-downs could be folded.
