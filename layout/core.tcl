@@ -183,7 +183,8 @@ proc capacitors {plates} {
 # A group * packs every net that no other group names, left edge first. Any other
 # group gets one track per entry, all as long as the group's longest span, so that
 # the nets of a pair carry equal wiring. An entry =net is a shield track on that
-# net, and a group of shields alone spans the groups on both sides of it.
+# net, and a group of shields alone spans the groups on both sides of it. An entry
+# a|b puts two nets whose spans lie apart on one track, each over its own span.
 proc channel {order} {
     set xs {}
     foreach pin $::pins {
@@ -193,7 +194,7 @@ proc channel {order} {
     dict for {net list} $xs {
         dict set spans $net [list [tcl::mathfunc::min {*}$list] [tcl::mathfunc::max {*}$list]]
     }
-    set named [lsearch -all -inline -not [concat {*}$order] {[=*]*}]
+    set named [split [join [lsearch -all -inline -not [concat {*}$order] {[=*]*}] |] |]
     set ::tracks {}
     set ::shields {}
     set count 0
@@ -229,6 +230,7 @@ proc channel {order} {
             set nets [lsearch -all -inline -not [concat \
                 [lindex $order $position-1] [lindex $order $position+1]] {[=*]*}]
         }
+        set nets [split [join $nets |] |]
         foreach net $nets {
             lappend lows [lindex [dict get $spans $net] 0]
             lappend highs [lindex [dict get $spans $net] 1]
@@ -239,6 +241,10 @@ proc channel {order} {
             if {[string match =* $entry]} {
                 lappend ::shields [list [string range $entry 1 end] $count \
                     [expr {$low - 0.5}] [expr {$high + 0.5}]]
+            } elseif {[string match *|* $entry]} {
+                foreach net [split $entry |] {
+                    dict set ::tracks $net [list $count {*}[dict get $spans $net]]
+                }
             } else {
                 dict set ::tracks $entry [list $count $low $high]
             }
@@ -414,9 +420,9 @@ cell trim_dac {vdd vss intp intn trim0 trim1 trim2 trim3 trim4} {
         {MNi4         0.15 0.13 trim_n4 trim4 vss}
         {MUp          0.15 0.13 [units intp {trim0 trim1 trim2 trim3 trim4}]}
         {MCp          1.5  1.8  intp all_high intp}
+        {MLh,MLl      0.15 20   all_high vdd vss vdd all_low}
         {MCn          1.5  1.8  intn all_low intn}
         {MUn          0.15 0.13 [units intn {trim_n0 trim_n1 trim_n2 trim_n3 trim_n4}]}
-        {MLh,MLl      0.15 20   all_high vdd vss vdd all_low}
     }
 } {
     {pmos vdd
@@ -426,6 +432,9 @@ cell trim_dac {vdd vss intp intn trim0 trim1 trim2 trim3 trim4} {
         {MCh4-MCh0    0.15 0.13 vdd trim_n4 net1 trim_n3 net2 trim_n2 net3 trim_n1 net4 trim_n0 all_high}
         {MCl4-MCl0    0.15 0.13 vdd trim4 net5 trim3 net6 trim2 net7 trim1 net8 trim0 all_low}
     }
+} {} {
+    {intp|intn =vdd}
+    *
 }
 
 # draw the sample and hold
