@@ -213,7 +213,7 @@ end
 * the decision is high when inp - inn + level > 0. Code 16 is searched over the whole range. Each further code
 * is searched first in a narrow bracket around its neighbour's level plus the last step, then next to its
 * neighbour's level, then over the whole range, so that a miss costs runs but never a wrong level. The sources
-* are set by alter, so no run needs a reset, and each run stops once the decision latch has taken the decision.
+* are set by alter, so no run needs a reset, and each run reads the decision just before the strobe ends.
 let supply = v(vdd)[0]
 set supply = "$&supply"
 set runs = 0
@@ -293,15 +293,15 @@ foreach code 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 15 14 13 12 11 10 9
       let source_n = 0.28 - center / 2
       alter vinp dc = $&source_p
       alter vinn dc = $&source_n
-      tran 0.5n 100n
+      tran 0.5n 130n
       let count = $runs + 1
       set runs = "$&count"
       let level = -1
       let low_p = -1
       let low_n = -1
-      meas tran level find v(decision) at=98n
-      meas tran low_p min v(xcomparator.outp) from=30n to=98n
-      meas tran low_n min v(xcomparator.outn) from=30n to=98n
+      meas tran level find v(decision) at=128n
+      meas tran low_p min v(xcomparator.outp) from=30n to=128n
+      meas tran low_n min v(xcomparator.outn) from=30n to=128n
       if level < -0.5 | low_p < -0.5 | low_n < -0.5
         echo "error: measure failed at code $code"
         quit 1

@@ -10,18 +10,18 @@ A device table entry is one diffusion strip: a name, the finger width and length
 
 Every terminal is wired to the channel by a straight vertical stub. NMOS stubs are on Metal2, and PMOS stubs are on Metal4 from a stacked Via1 to Via3, so stubs from the two rows never meet even at the same x. Each net has one horizontal Metal3 track in the channel. A dry run of the rows fixes the track count before anything is painted. The ports are labels on their tracks.
 
-The channel is filled in groups from the NMOS side up, in the order each cell gives. The group `*` holds every net that no other group names, and nets whose spans do not overlap share a track (left-edge assignment). Any other group gives each of its entries a track of its own, and all of them as long as the longest span in the group, so the two nets of a pair see the same length and the same neighbours. An entry `=vss` or `=vdd` is a shield track on that supply, 0.5 um longer than the group at each end. A group of shields alone spans the groups above and below it. Each shield is tied by extending the nearest stub of its own net that lies under it, with a via where the stub crosses the shield. The script stops with an error if no such stub exists.
+The channel is filled in groups from the NMOS side up, in the order each cell gives. The group `*` holds every net that no other group names, and nets whose spans do not overlap share a track (left-edge assignment). Any other group gives each of its entries a track of its own, and all of them as long as the longest span in the group, so the two nets of a pair see the same length and the same neighbours. An entry `=vss` or `=vdd` is a shield track on that supply, 0.5 um longer than the group at each end. A group of shields alone spans the groups above and below it. Each shield is tied by extending the nearest stub of its own net that lies under it, with a via where the stub crosses the shield. The script stops with an error if no such stub exists. An entry `intp|intn` puts two nets whose spans lie apart on one track, each over its own span, which gives both the same stub length.
 
 | cell | channel groups, NMOS side first |
 |---|---|
 | comparator | `*`, then shield, intp, shield, intn, shield, outp, shield, outn, shield, inp, shield, inn, shield |
 | sample_hold | gate_a, gate_b and sense, then shield, ha, shield, hb, shield, then `*` |
-| trim_dac | `*` only |
+| trim_dac | intp and intn on one track (left and right of the pull-downs), then a vdd shield, then `*` |
 
 | cell | size (um) | schematic devices | drawn fingers and units | channel tracks |
 |---|---|---|---|---|
 | comparator | 54.7 x 19.7 | 35 MOS | 41 fingers and 2 dummies | 22 |
-| trim_dac | 120.3 x 13.5 | 34 MOS | 86 fingers | 15 |
+| trim_dac | 120.6 x 14.0 | 34 MOS | 86 fingers | 16 |
 | sample_hold | 151.6 x 27.1 | 14 MOS, 4 MIM | 14 fingers, 10 MIM units | 16 |
 
 The trim DAC is long because the two 20 um long pull-downs (MLh, MLl) lie in the NMOS row, and the sample and hold is long because its eight hold units and two boost capacitors sit in one row to the right of the PMOS row.
@@ -83,17 +83,50 @@ The latch moved next to its precharge devices, which shortened outp and outn fro
 
 `signoff run signoff/comparator.toml --only lvs,drc,pex` passes all three checks, with 206.4 fF of wiring in all (167.7 fF at 2adaa3e).
 
-The comparator bench (`benches/comparator.sp`) was run on the extracted comparator with `signoff sim signoff/comparator.toml comparator`, one corner at a time.
+The comparator bench (`benches/comparator.sp`) was run on the extracted comparator with `signoff sim signoff/comparator.toml comparator`, one corner at a time. The decision figures below come from the configuration's own run (`signoff run signoff/comparator.toml`, which reads the decisions alone), after the level loop was given until the end of the strobe.
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | wrong decisions | 2 of 12 | 1 of the first 8 | 1 of 12 |
 | slowest regeneration (ns) | 60.3 | 73.5 in the first 8 | 48.5 |
-| offset at code 16 (mV) | not reached | not reached | 0.21 |
-| charge per decision (fC) | not reached | not reached | 517 |
-| stops at | code 16 sits at mid-rail | no regeneration at 0.45 V, +1 mV | runs to the end |
+| offset at code 16 (mV) | 0.40 | not reached | 0.21 |
+| charge per decision (fC) | 339 | not reached | 517 |
+| stops at | runs to the end | no regeneration at 0.45 V, +1 mV | runs to the end |
 
-The offset at fast_hot equals the schematic's half step (0.21 mV), so the layout adds no measurable offset there. The regeneration still takes about twice as long as on the schematic (31.9 ns at typical, 25.8 ns at fast_hot), and at slow_cold it outlasts the strobe at 0.45 V, because outp and outn each carry about 22 fF against a few fF of devices. A bisection that brings the input close to the trip point then leaves the latch undecided at the end of the 100 ns strobe, which is the failure at typical. Every wrong decision is at -0.3 mV. The wiring also raises the charge per decision at fast_hot to 517 fC, above the 500 fC bound.
+The offset at fast_hot equals the schematic's half step (0.21 mV), so the layout adds no measurable offset there. The regeneration still takes about twice as long as on the schematic (31.9 ns at typical, 25.8 ns at fast_hot), and at slow_cold it outlasts the strobe at 0.45 V, because outp and outn each carry about 22 fF against a few fF of devices. A bisection that brings the input close to the trip point then left the latch undecided when the level loop read it at 98 ns. The loop now reads just before the strobe ends, at 128 ns, as the decision loop does. Every wrong decision is at -0.3 mV. The wiring also raises the charge per decision at fast_hot to 517 fC, above the 500 fC bound.
+
+Trim DAC, total capacitance of each integration node (fF):
+
+| layout | intp | intn | largest coupling of each |
+|---|---|---|---|
+| every net packed by left edge (commit 2adaa3e) | 80.4 | 40.8 | trim4 40.5, trim_n4 14.2 |
+| intp, vdd shield, intn on three tracks | 30.1 | 50.2 | vdd 11.0, vdd 22.4 |
+| intp and intn on one track under a vdd shield | 22.4 | 22.2 | trim4 6.3, trim_n4 6.3 |
+
+Each unit finger has a diffusion stub on intp (or intn) beside the gate stubs of its bit, and the stubs run up to the nets' tracks side by side. With intp packed on the twelfth track its stubs were 6 um long and coupled about 2.5 fF a finger to the bit lines, and intn sat on the fourth. The comparator bench with the extracted trim DAC and the comparator's schematic then gave an offset of 21 mV at code 16 and a negative range of only 1.6 mV. Both nodes now use the lowest track, which they share because the pull-downs MLh and MLl now lie between MCp and MCn, so their stubs are short and equal. `signoff run signoff/trim_dac.toml` then gives:
+
+| figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| offset at code 16 | 0.26 mV | 0.21 mV | 0.31 mV |
+| wrong decisions | 0 of 12 | 0 of 12 | 2 of 12 |
+| slowest regeneration | 41.6 ns | 66.6 ns | 32.3 ns |
+| coarse range, code 31 and code 0 | +23.66, -23.32 mV | +19.45, -19.17 mV | +26.14, -25.76 mV |
+| fine range, code 30 and code 1 | +2.24, -1.85 mV | +1.76, -1.44 mV | +2.60, -2.14 mV |
+| largest fine step | 0.145 mV | 0.116 mV | 0.170 mV |
+
+The offset is the designed half step and the levels are monotonic, but the DAC's own wiring (about 20 fF on each integration node, against the 2 fF that the schematics estimate) divides every step, so both segments fall short of the plan: the coarse range misses 20 mV at slow_cold and the fine range is about half of 4.5 mV at every corner. The units must be sized for the drawn load.
+
+## Sign-off configurations
+
+Each drawn cell has a configuration of kind analog, which `.ci/run` runs after `make all` has drawn the cells: DRC in the kit's KLayout deck, LVS, extraction (capacitance with coupling) and one row on the cell alone, simulated on its extracted netlist at typical, slow_cold and fast_hot. The other core cells that a bench needs come in as schematics through `[spice] include`.
+
+| configuration | bench | row | result |
+|---|---|---|---|
+| signoff/sample_hold.toml | hold, at 70 C | droop within 0.5 mV | SIGNOFF PASS |
+| signoff/comparator.toml | comparator, decisions alone (`levels = 0`) | charge at most 500 fC | open: no regeneration at slow_cold, 517 fC at fast_hot |
+| signoff/trim_dac.toml | comparator, with the level table | code 31 at least 20 mV and code 0 at least 20 mV below zero | open: 19.45 and 19.17 mV at slow_cold |
+
+The trim DAC's configuration also plants a layout fault, a bit line slip in the device table (`tests/faults/trim_unit_wrong_bit.patch`), which its LVS catches.
 
 ## Design notes
 
@@ -160,6 +193,8 @@ Magic warns once for every device whose source and drain are one net while it ex
 ## Not done yet
 
 - The core assembly: the three cells are separate, and ha, hb, intp and intn are not wired between them.
+- Units of the trim DAC sized for its drawn wiring, so that both segments reach their ranges on the extracted cell.
+- The specification's rows on the extracted cells, with the parallel fingers merged so that the whole circuit costs no more than with the schematics.
 - A comparator that decides on its extracted layout. outp and outn need wiring of a few fF, for example a local connection between the latch devices of the two rows outside the channel, or a stronger latch.
 - Balancing xp and xn, which are still packed with the other nets.
 - A more compact floorplan: a 2 by 4 array of hold units would roughly halve the width of the sample and hold but needs TopMetal1 routing between the columns, and the trim DAC's long pull-downs could be folded.
