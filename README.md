@@ -25,9 +25,9 @@ The rows are the specification's, judged by `signoff run signoff/didymorect.toml
 | supply current of bias, sensor, timing, sample-and-hold, comparator | at most 0.4 uA | 0.140 uA | typical only | schematic |
 | bias start-up, slower of power-down, all-zero and power-up starts | at most 5 us | 4.06 us | slow_cold | schematic |
 | sensor loop phase margin at 2 and 150 uA | at least 45 deg | 62.5 deg | slow_cold, 2 uA | schematic |
-| hold droop over 20 us at 70 C | within 0.5 mV | -0.34 mV | fast_hot | schematic (layout drawn, not extracted) |
-| trimmed offset at typical, 30 samples | within 1 mV | -0.32 mV | typical, sample 24 | schematic (layout drawn, not extracted) |
-| trimmed offset at every corner, 90 samples | within 2 mV | -0.55 mV | slow_cold, sample 23 | schematic (layout drawn, not extracted) |
+| hold droop over 20 us at 70 C | within 0.5 mV | -0.34 mV | fast_hot | schematic (the extracted sample and hold alone gives -0.117 mV, below) |
+| trimmed offset at typical, 30 samples | within 1 mV | -0.32 mV | typical, sample 24 | schematic (the drawn comparator and trim DAC miss their own rows when extracted, below) |
+| trimmed offset at every corner, 90 samples | within 2 mV | -0.55 mV | slow_cold, sample 23 | schematic |
 | search step at -15 and -5 dBm | correct | correct at every corner and power (6 runs, each from the upper end of the pair closest above 15%) | every corner | schematic with the logic |
 | whole search from reset at -10 dBm | at least 92% | 100% (0 0 1 2 3 4 4, as the ideal search) | typical | schematic with the logic |
 | logic reset test, unknown outputs | 0 | 0 | | Icarus |
@@ -53,7 +53,7 @@ Block figures that no row holds, all from the schematics:
 | trim DAC fine range at slow_cold | +-4.14 mV (open, plan 4.5 mV) | comparator in `make test` |
 | comparator regeneration, slowest, slow_cold | 48 ns | comparator bench |
 
-A schematic figure comes from ngspice on the xschem netlists with the kit's junction areas and estimated wire loads. The core's cells are drawn but not yet extracted, so no figure comes from an extracted layout, and the real-number model does not exist yet. Every row that is not met, and every part that is not built, is listed in `signoff/pending` with its reason.
+A schematic figure comes from ngspice on the xschem netlists with the kit's junction areas and estimated wire loads. The real-number model does not exist yet. Every row that is not met, and every part that is not built, is listed in `signoff/pending` with its reason.
 
 ## Using it
 
@@ -73,11 +73,19 @@ Run the project's tests:
 make test
 ```
 
-They are the logic's sequence and reset benches in Icarus, a short deck in which the timing cell's lclk and slow ramps clock the logic through its input bridge, the tests of the search and flow measurements, the block budgets that no specification row holds (stress, clamp, switches, timing, sensor and tracking-capacitor settling at every corner, comparator decisions into the pin's 1 pF and the trim DAC's levels at slow_cold and fast_hot), the tests of the figure reader, and the trim procedure's tests. `.ci/run` installs what is missing, builds every netlist and the logic from source, runs `make test` beside `signoff run signoff/didymorect.toml`, prints `signoff/pending`, and ends with a line `N passed, N failed`. `signoff run` also applies four planted faults (a start-up capacitor on the wrong node, a reversed probe phase in the logic, a two-threshold logic bridge, and a decision latch that drives the pin without its buffer) and checks that each is caught.
+They are the logic's sequence and reset benches in Icarus, a short deck in which the timing cell's lclk and slow ramps clock the logic through its input bridge, the tests of the search and flow measurements, the block budgets that no specification row holds (stress, clamp, switches, timing, sensor and tracking-capacitor settling at every corner, comparator decisions into the pin's 1 pF and the trim DAC's levels at slow_cold and fast_hot), the tests of the figure reader, and the trim procedure's tests. `.ci/run` installs what is missing, builds every netlist and the logic from source, runs `make test` beside `signoff run signoff/didymorect.toml`, prints `signoff/pending`, and ends with a line `N passed, N failed`. `signoff run` also applies four planted faults (a start-up capacitor on the wrong node, a reversed probe phase in the logic, a two-threshold logic bridge, and a decision latch that drives the pin without its buffer) and checks that each is caught. `.ci/run` signs off the three drawn cells in their own configurations beside it.
 
 `make crossed` runs each block's shortest bench at four crossed corners (slow transistors at 0 C and 1.32 V, fast ones at 70 C and 1.08 V, and each process with the opposite passives), outside CI, and writes its figures to `build/crossed/figures.md`. Every row is met there, and the misses of the plan's budgets are in `doc/notes/crossed_corners.md` and `signoff/pending`.
 
-`make layout` draws the sampling core's three cells (comparator, trim_dac and sample_hold) with `layout/core.tcl` in Magic, runs the kit's KLayout DRC deck on one thread and netgen LVS against the schematics, and writes snapshots, all into `build/layout/`. It runs outside CI, and the rows still use the schematics (`doc/notes/layout.md`).
+`make all` also draws the sampling core's three cells (comparator, trim_dac and sample_hold) with `layout/core.tcl` in Magic, into `build/layout/`. Each drawn cell has a sign-off configuration of its own, which `.ci/run` runs: DRC in the kit's KLayout deck, LVS, extraction with coupling capacitance, and one row on the cell alone, simulated on the extracted cell (`doc/notes/layout.md`). These are the only figures from an extracted layout so far, and the specification's rows still run on the schematics.
+
+| configuration | row | worst figure | corner | from |
+|---|---|---|---|---|
+| signoff/sample_hold.toml | droop over 20 us at 70 C, with the strobed comparator attached, within 0.5 mV | -0.117 mV | fast_hot | extracted sample and hold, SIGNOFF PASS |
+| signoff/comparator.toml | charge per decision, at most 500 fC | 517 fC, and no regeneration within the strobe at 0.45 V | fast_hot, slow_cold | extracted comparator, open |
+| signoff/trim_dac.toml | level of code 31 and of code 0, at least 20 mV each side | +19.45 and -19.17 mV | slow_cold | extracted trim DAC, open |
+
+All three pass DRC and LVS. The extracted comparator regenerates about twice as slowly as its schematic, because each latch output carries about 22 fF of wiring, and the trim DAC's own wiring divides its steps, so both must be sized again for their drawn loads. The trim DAC's configuration also plants a layout fault (a bit line slip in its device table), which LVS catches. `make layout` runs the project's own DRC and LVS scripts and writes snapshots, outside CI.
 
 ![comparator layout](doc/figures/comparator_layout.png)
 
