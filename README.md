@@ -17,7 +17,7 @@ didymorect is a 915 MHz RF energy-harvesting macro on IHP SG13G2. Twelve Dickson
 
 ## Results
 
-The rows are the specification's, judged by `signoff run signoff/didymorect.toml` in clean-clone CI runs on this machine (`.ci/run`), on the schematics with estimated wire loads. A dash marks a part that is not built. The figures come from the run of commit 62ae169 (5696 s), whose circuits and benches are those of this commit.
+The rows are the specification's, judged by `signoff run signoff/didymorect.toml` in clean-clone CI runs on this machine (`.ci/run`), on the schematics with estimated wire loads. A dash marks a part that is not built. The figures come from the run of commit 9cc56aa (4780 s), whose circuits and benches are those of this commit.
 
 | row | limit | worst figure | corner of the worst | from |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ Block figures that no row holds, all from the schematics:
 | tracking capacitor settled from 0.4 V above and from vss in 5 us, every corner | within 0.32 mV | settle in `make test` |
 | clamp voltage at 300 uA | 1.21 V typical, 1.26 V slow_cold | clamp bench, `doc/notes/rectifier.md` |
 | highest lv oxide voltage at -5 dBm, fast_hot | 1.39 V | stress bench, `doc/notes/rectifier.md` |
-| untrimmed offset sigma, 30 samples at typical, slow_cold, fast_hot | 0.70, 0.70, 0.80 mV | trim in the CI run of commit 62ae169 |
+| untrimmed offset sigma, 30 samples at typical, slow_cold, fast_hot | 0.70, 0.70, 0.80 mV | trim in the CI run of commit 9cc56aa |
 | trim DAC levels at typical: fine steps, fine range, coarse range | at most 0.36 mV, +-5.1 mV, +-36.2 mV | comparator bench, `doc/notes/core.md` |
 | trim DAC fine range at slow_cold | +-4.14 mV (open, plan 4.5 mV) | comparator in `make test` |
 | comparator regeneration, slowest, slow_cold | 48 ns | comparator bench |
@@ -65,7 +65,7 @@ Run a whole search at typical, from reset at -10 dBm, with its progress printed:
 make search
 ```
 
-It builds the netlists and the logic, runs the `search_whole` bench through `signoff sim`, reports the simulated time every half minute, and ends with the configuration that the transistors chose in each period beside the ideal search. It takes more than an hour on one core (the whole-circuit run took 73 and 91 minutes in the last two CI runs).
+It builds the netlists and the logic, runs the `search_whole` bench through `signoff sim`, reports the simulated time every half minute, and ends with the configuration that the transistors chose in each period beside the ideal search. It takes more than an hour on one core (the whole-circuit run took 73 minutes in the last CI run).
 
 Run the project's tests:
 
@@ -91,7 +91,7 @@ All three pass DRC and LVS. The extracted comparator regenerates about twice as 
 
 The whole circuit holds 210 MOS instances: 60 in the rectifier, 8 in the clamp, 8 in the bias, 19 in the sensor, 16 in the timing cell, 83 in the sampling core and 16 in the kit inverters that drive the logic's outputs.
 
-A clean-clone CI run of commit 62ae169 took 5696 s (95 minutes) on this machine's 8 cores and 574 minutes of CPU (user and system time of `.ci/run`). For its first 7 minutes two single-thread settle runs of a sensor study ran beside it. `signoff run` took 5437 s for its rows and 250 s for its faults, and `make test` (104 passed, 0 failed) ran beside it for 23 minutes. The critical path is the whole search from reset, 90.6 minutes for 63.6 us at 120 ps. The CPU goes to the six whole-circuit step runs (32 to 37 minutes each at 100 ps), the 90 trim samples (about 2.2 minutes each at 1 ns steps), the 35 rectifier truth runs at 50 ps and the whole search. The verdict was SIGNOFF OPEN with 16 of 25 rows met, every miss a model row in `signoff/pending`, and faults 4 of 4 caught. The run misses the 75 minutes aimed at (`ci_wall_time` in `signoff/pending`), and the measurements behind it are in `doc/notes/integration.md`.
+A clean-clone CI run of commit 9cc56aa, alone on this machine's 8 cores, took 4780 s (80 minutes) and 527 minutes of CPU (user and system time of `.ci/run`), and ended "5 passed, 0 failed". `signoff run` took 4409 s for its rows and 362 s for its faults, the drawn cells' configurations ran beside it for their first 14 minutes, and `make test` (104 passed, 0 failed) for its first 12. The six whole-circuit step runs ended after 40 to 42 minutes and the 90 trim samples after 64. The critical path is the whole search from reset, which runs at a higher priority and ended after 73 minutes (63.6 us at 120 ps). The verdict was SIGNOFF OPEN with 16 of 25 rows met, every miss a model row in `signoff/pending`, and faults 4 of 4 caught. The run before it, of commit 285e30d, failed only because the sensitivity bench's first run, which starts beside some forty others, overran its 8 minutes (it took 10.4 minutes in the passing run). Both miss the 75 minutes aimed at (`ci_wall_time` in `signoff/pending`), and the measurements behind them are in `doc/notes/integration.md`.
 
 ## Project layout
 

@@ -112,6 +112,10 @@ After that run, the whole-circuit run of search_whole starts at a higher priorit
 
 The CI machine ran commit a61615a in 6122 s, under its limit of 7200 s and about 7% slower than this machine ran commit 62ae169.
 
+A clean-clone CI run of commit 9cc56aa, alone on this machine, took 4780 s and 527 minutes of CPU. Its whole search started at `nice -n -5` and ended after 73 minutes, against 90.6 in the run of 62ae169. In the run of 285e30d, ps showed it at 58 minutes of CPU after 60 minutes, so it held a core of its own while about forty runs started beside it. The step runs ended after 40 to 42 minutes, the trim samples after 64, `make test` after 12, and the drawn cells' three configurations, new in this run, after 14. The faults took 362 s after the rows. The run of commit 285e30d before it was the same apart from one bench time-out and took 4743 s: its sensitivity bench started beside some forty other runs, had not finished its first corner after the 8 minutes then allowed, and took 10.4 minutes in the run of 9cc56aa, where it is allowed 20.
+
+The whole search alone takes 70 to 75 minutes on this machine, so a run within 75 minutes would need a cheaper whole circuit, not a better packing of the other runs.
+
 ### Extracted core
 
 The core's cells extracted by Magic are flat netlists finger by finger: the trim DAC has 86 MOS instances against the schematic's 34, the comparator 43 against 35, and the sample and hold 10 MIM units against 4, with 60 to 170 coupling capacitors each. The first 0.6 us of the whole search from reset (typical, 120 ps, alone, 5,037 points) took 42.2 s of CPU with the schematics and 56.1 s with the three extracted cells in their place, 32% more a point. A CI run with the rows on these netlists would put the whole search at about 96 minutes here alone. Merging the parallel fingers of each device before the netlist is simulated would remove most of this, and signoff takes such a netlist with `extracted = "path"` when it matches the schematic and holds at least half of Magic's capacitance. That is not built yet.

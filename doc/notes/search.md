@@ -42,6 +42,6 @@ Runs of `signoff run signoff/didymorect.toml` in the clean-clone CI run of commi
 | search_step | slow_cold | -5 dBm | 2 and 3, 1.280 | 3 2 4 | 3 2 4 | correct (stays) | 0.4100, 0.4010 V | 36 min |
 | search_step | fast_hot | -5 dBm | 2 and 3, 1.283 | 3 2 4 | 3 2 4 | correct (stays) | 0.2632, 0.2535 V | 36 min |
 
-The wall times were taken with the rest of the CI run on the machine's 8 cores, the step runs at a lower priority. The closest decision, at fast_hot and -15 dBm, compared 5.5 mV on the hold capacitors. The CI run of b62b227 also ran the start from the lower end of each pair, and every one of those decisions was correct (slow_cold at -15 dBm was not judged).
+The clean-clone CI run of commit 9cc56aa, with the redrawn clamp and the resized rect_mux cascade PMOS, gave the same sequences in every run, and its whole search took 73 minutes. The wall times were taken with the rest of the CI run on the machine's 8 cores, the step runs at a lower priority. The closest decision, at fast_hot and -15 dBm, compared 5.5 mV on the hold capacitors. The CI run of b62b227 also ran the start from the lower end of each pair, and every one of those decisions was correct (slow_cold at -15 dBm was not judged).
 
 In the CI run of commit 13cedb8, before the output buffer, the same held voltages gave the wrong decision wherever the probe was worse (typical -15 dBm from 1, fast_hot -15 dBm from both ends, every -5 dBm case), because the decision latch could not raise the pin (`doc/notes/core.md`), and the whole search went 0 0 1 2 1 1 1 (48.2%).

@@ -60,7 +60,7 @@ The CI run of commit 62ae169 (one strobe a code, first spans of 4 and 1 mV, sche
 | slow_cold | 0.70 mV | -1.12 to 1.52 mV | -0.55 to 0.28 mV |
 | fast_hot | 0.80 mV | -1.37 to 1.82 mV | -0.48 to 0.43 mV |
 
-Against the CI run of b62b227 (three strobes, first spans of 8 and 2 mV), 22 of the 90 samples took a code one step away (20 of them one step higher), and their residuals moved by up to 0.53 mV, every one still within its row. In each of them the check codes one below and two above decided low and high. Six samples rerun before the change (seeds 1 and 2 at each corner) had kept their codes. The untrimmed offset of four slow_cold samples moved by 0.05 to 0.27 mV as well, although both spans put the bisection on the same 0.25 mV grid. A run's result therefore depends by a few tenths of a millivolt on the runs before it in the same session. One possible path is the operating point, which ngspice starts from the previous solution, but this has not been checked. The spread lies within the margin of both rows.
+The clean-clone CI run of commit 9cc56aa gave the same extremes and sigmas to the stated digits. Against the CI run of b62b227 (three strobes, first spans of 8 and 2 mV), 22 of the 90 samples took a code one step away (20 of them one step higher), and their residuals moved by up to 0.53 mV, every one still within its row. In each of them the check codes one below and two above decided low and high. Six samples rerun before the change (seeds 1 and 2 at each corner) had kept their codes. The untrimmed offset of four slow_cold samples moved by 0.05 to 0.27 mV as well, although both spans put the bisection on the same 0.25 mV grid. A run's result therefore depends by a few tenths of a millivolt on the runs before it in the same session. One possible path is the operating point, which ngspice starts from the previous solution, but this has not been checked. The spread lies within the margin of both rows.
 
 ### Earlier runs
 
