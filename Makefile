@@ -13,7 +13,7 @@ LOGIC      := build/rtl/search_logic build/rtl/search_logic_preset build/rtl/sea
 
 .PHONY: all netlists logic test search crossed clean
 
-all: netlists logic build/layout/drawn
+all: netlists logic build/layout/drawn merged
 
 netlists: $(NETLISTS)
 

@@ -254,7 +254,8 @@ proc channel {order} {
     return $count
 }
 
-# draw the stubs, vias and tracks, and label the ports
+# draw the stubs, vias and tracks, and label every track
+# Inner nets carry their schematic names too, so that benches probe them by name.
 proc wires {bottom ports} {
     set ::base 0
     set ::dir 1
@@ -307,8 +308,8 @@ proc wires {bottom ports} {
         lassign $track index low high
         set y [expr {$bottom + 0.5 * $index}]
         rect m3 [expr {$low - 0.35}] [expr {$y - 0.11}] [expr {$high + 0.35}] [expr {$y + 0.11}]
+        label $net c m3
         if {[lsearch $ports $net] >= 0} {
-            label $net c m3
             port make [expr {[lsearch $ports $net] + 1}]
         }
     }
@@ -362,7 +363,11 @@ proc cell {name ports nmos pmos {plates {}} {order *}} {
     extract all
     ext2spice lvs
     ext2spice -o ${name}_extracted.spice
-    puts "layout: wrote $name.gds and ${name}_extracted.spice"
+
+    # write the fingers with their capacitance, for layout/merge.tcl
+    ext2spice cthresh 0.01
+    ext2spice -o ${name}_fingers.spice
+    puts "layout: wrote $name.gds, ${name}_extracted.spice and ${name}_fingers.spice"
 }
 
 # draw the comparator

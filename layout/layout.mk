@@ -2,10 +2,11 @@
 
 LAYOUT_CELLS := comparator trim_dac sample_hold
 LAYOUT_GDS   := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
+LAYOUT_MERGED := $(addprefix build/layout/,$(addsuffix _merged.spice,$(LAYOUT_CELLS)))
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RUN_DRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
-.PHONY: layout
+.PHONY: layout merged
 .SECONDARY: $(foreach cell,$(LAYOUT_CELLS),build/layout/$(cell).drc build/layout/$(cell).lvs)
 
 layout: $(addprefix build/layout/,$(addsuffix .png,$(LAYOUT_CELLS)))
@@ -20,6 +21,13 @@ build/layout/drawn: layout/core.tcl
 		test -s build/layout/$$cell.gds || { echo "magic wrote no $$cell.gds"; exit 1; }; \
 	done
 	touch $@
+
+# merge the fingers of each extracted cell for the whole circuit
+merged: $(LAYOUT_MERGED)
+
+# A device per finger made the whole circuit a third slower a time point.
+build/layout/%_merged.spice: build/layout/drawn layout/merge.tcl
+	tclsh layout/merge.tcl build/layout/$*_fingers.spice $@
 
 # run the kit's DRC deck on one thread, density is checked on the chip
 build/layout/%.drc: build/layout/drawn

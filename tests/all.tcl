@@ -5,7 +5,7 @@ cd $root
 
 set passed 0
 set failed 0
-set suites {tests/logic/logic.test tests/logic/clock.test tests/bench/search.test tests/bench/flow.test}
+set suites {tests/logic/logic.test tests/logic/clock.test tests/bench/search.test tests/bench/flow.test tests/layout/merge.test}
 foreach extra [lsort [glob -nocomplain tests/design/*.test]] {
     lappend suites $extra
 }

@@ -128,6 +128,17 @@ Each drawn cell has a configuration of kind analog, which `.ci/run` runs after `
 
 The trim DAC's configuration also plants a layout fault, a bit line slip in the device table (`tests/faults/trim_unit_wrong_bit.patch`), which its LVS catches.
 
+## Extracted netlists in the whole circuit
+
+In signoff/didymorect.toml (and signoff/crossed.toml) the three drawn cells simulate from their layouts, every bench that names them included: the hold, trim, comparator and search rows. Each cell has a layout key, `parasitics = "c"`, and `extracted` pointing at a netlist that the build writes:
+
+1. `layout/core.tcl` labels every channel track with its net's schematic name, so that benches probe inner nets such as `xcomparator.outp` by name, and writes `build/layout/CELL_fingers.spice` with Magic's coupling capacitance (0.01 fF and up).
+2. `layout/merge.tcl` (`make merged`, part of `make all`) merges the parallel fingers of each device into one device with `m`, giving `build/layout/CELL_merged.spice`: 36 devices in the comparator (43 fingers), 34 in the trim DAC (86 fingers) and 14 in the sample and hold.
+
+signoff compares each of these netlists with the schematic before it simulates it. Magic extracts every finger as a device, which made the whole circuit about a third slower a time point. With the fingers merged, the first 0.6 us of the whole search from reset (typical, two runs side by side) took 20.3 s against 19.7 s with the schematics, 3% more.
+
+Magic's own `ext2spice merge` was tried first and gave the trim DAC an offset of 14 mV at typical. Magic gives the area and perimeter of a shared diffusion to one finger and zero to the others, and its merge keeps the first finger's values and multiplies them by `m`, so one unit of the DAC carried eight times its junction on intp. `layout/merge.tcl` sums the areas and perimeters of a device's fingers, each on its own side, and divides them by `m`. A finger with zero area makes the kit's model compute a junction of its own, so Magic's finger netlist (which the cell configurations simulate) carries more junction capacitance than the merged one. On the integration nodes of the comparator this makes the fine trim step 0.111 mV at typical with the finger netlist and 0.162 mV with the merged one (comparator bench, `signoff sim`, before the resizing below).
+
 ## Design notes
 
 - The first channel packed every net by left edge. It put clk_n between ha and hb and top_b beside hb along the whole hold array (16 to 18 fF and 6 fF), and the hold bench gave +1.47 to +1.60 mV. The held tracks now run between vss shields.
