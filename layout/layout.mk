@@ -3,6 +3,7 @@
 LAYOUT_CELLS := comparator trim_dac sample_hold
 LAYOUT_GDS   := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 LAYOUT_MERGED := $(addprefix build/layout/,$(addsuffix _merged.spice,$(LAYOUT_CELLS)))
+comma        := ,
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RUN_DRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
@@ -44,3 +45,7 @@ build/layout/%.lvs: build/layout/drawn build/netlist/%.spice layout/lvs.tcl
 # write a snapshot of every checked cell
 build/layout/%.png: build/layout/%.drc build/layout/%.lvs layout/snapshot.py
 	klayout -b -r layout/snapshot.py -rd gds=build/layout/$*.gds -rd png=$@
+
+# picture of the three drawn cells, committed for the README
+doc/figures/core_layout.png: build/layout/drawn layout/snapshot.py
+	klayout -b -r layout/snapshot.py -rd gds=$(subst $(eval) ,$(comma),$(LAYOUT_GDS)) -rd png=$@ -rd width=800

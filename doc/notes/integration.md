@@ -118,5 +118,9 @@ The whole search alone takes 70 to 75 minutes on this machine, so a run within 7
 
 ### Extracted core
 
-The core's cells extracted by Magic are flat netlists finger by finger: the trim DAC has 86 MOS instances against the schematic's 34, the comparator 43 against 35, and the sample and hold 10 MIM units against 4, with 60 to 170 coupling capacitors each. The first 0.6 us of the whole search from reset (typical, 120 ps, alone, 5,037 points) took 42.2 s of CPU with the schematics and 56.1 s with the three extracted cells in their place, 32% more a point. A CI run with the rows on these netlists would put the whole search at about 96 minutes here alone. Merging the parallel fingers of each device before the netlist is simulated would remove most of this, and signoff takes such a netlist with `extracted = "path"` when it matches the schematic and holds at least half of Magic's capacitance. That is not built yet.
+The core's cells extracted by Magic are flat netlists finger by finger: the trim DAC has 86 MOS instances against the schematic's 34, the comparator 43 against 35, and the sample and hold 10 MIM units against 4, with 60 to 170 coupling capacitors each. The first 0.6 us of the whole search from reset (typical, 120 ps, alone, 5,037 points) took 42.2 s of CPU with the schematics and 56.1 s with the three extracted cells in their place, 32% more a point. A CI run with the rows on these netlists would put the whole search at about 96 minutes here alone. Merging the parallel fingers of each device before the netlist is simulated would remove most of this, and signoff takes such a netlist with `extracted = "path"` when it matches the schematic and holds at least half of Magic's capacitance.
+
+The merged netlists are now built (`layout/merge.tcl`, `doc/notes/layout.md`). The same first 0.6 us at 120 ps, run side by side on a lightly loaded machine, took 20.3 s with the three merged cells and 19.7 s with the schematics, 3% more a point, which puts about two minutes on the whole search.
+
+Options that do not change the integration were measured on the same 0.6 us: `bypass=1` took 18.8 s against 18.4 s without it, run side by side, so it was not taken.
 
