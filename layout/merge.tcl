@@ -7,6 +7,8 @@
 # of a shared diffusion to one finger and zero to the others, so the merged device takes
 # the sum divided by m, which keeps the node's junction once. A zero stays zero, because
 # the kit's model then computes the junction itself, as it does for each such finger.
+# Every device gets pre_layout=0, because the wiring's fringe and overlap capacitance
+# that the kit's model adds to a schematic device is in the extracted netlist.
 
 namespace eval merge {}
 
@@ -103,6 +105,7 @@ proc merge::netlist {text} {
         if {$count > 1} {
             append device " m=$count"
         }
+        append device " pre_layout=0"
         lappend merged $device
         incr index
     }

@@ -17,11 +17,11 @@ proc devices {text} {
 
 test merge-1 {four fingers of one device become one with m=4, a reversed finger counted on its own side} -body {
     lindex [devices [merge::netlist $fingers]] 0
-} -result {XM0 a g tail vss sg13_lv_nmos w=1u l=0.5u ad=0.75p as=1.5p pd=3u ps=4.5u m=4}
+} -result {XM0 a g tail vss sg13_lv_nmos w=1u l=0.5u ad=0.75p as=1.5p pd=3u ps=4.5u m=4 pre_layout=0}
 
 test merge-2 {a device of another width or gate stays apart, without m} -body {
     lrange [devices [merge::netlist $fingers]] 1 end
-} -result {{XM1 b g tail vss sg13_lv_nmos w=2u l=0.5u ad=0.5p as=0.5p pd=2u ps=2u} {XM2 tail vdd vss vss sg13_lv_nmos w=1u l=0.5u ad=0p as=0p pd=0u ps=0u}}
+} -result {{XM1 b g tail vss sg13_lv_nmos w=2u l=0.5u ad=0.5p as=0.5p pd=2u ps=2u pre_layout=0} {XM2 tail vdd vss vss sg13_lv_nmos w=1u l=0.5u ad=0p as=0p pd=0u ps=0u pre_layout=0}}
 
 test merge-3 {capacitors and other lines pass unchanged} -body {
     set text [merge::netlist $fingers]

@@ -137,6 +137,8 @@ In signoff/didymorect.toml (and signoff/crossed.toml) the three drawn cells simu
 
 signoff compares each of these netlists with the schematic before it simulates it. Magic extracts every finger as a device, which made the whole circuit about a third slower a time point. With the fingers merged, the first 0.6 us of the whole search from reset (typical, two runs side by side) took 20.3 s against 19.7 s with the schematics, 3% more.
 
+Every merged device gets `pre_layout=0`, as signoff gives the devices of its own extraction, because the kit's model adds fringe and overlap capacitance to a schematic device that the extraction already holds.
+
 Magic's own `ext2spice merge` was tried first and gave the trim DAC an offset of 14 mV at typical. Magic gives the area and perimeter of a shared diffusion to one finger and zero to the others, and its merge keeps the first finger's values and multiplies them by `m`, so one unit of the DAC carried eight times its junction on intp. `layout/merge.tcl` sums the areas and perimeters of a device's fingers, each on its own side, and divides them by `m`. A finger with zero area makes the kit's model compute a junction of its own, so Magic's finger netlist (which the cell configurations simulate) carries more junction capacitance than the merged one. On the integration nodes of the comparator this makes the fine trim step 0.111 mV at typical with the finger netlist and 0.162 mV with the merged one (comparator bench, `signoff sim`, before the resizing below).
 
 ## Design notes
