@@ -39,9 +39,17 @@ xdac vdd vss intp intn trim0 trim1 trim2 trim3 trim4 trim_dac
 * the decision pin's load, as the host's
 cdecision decision 0 1p
 
-* core wire loads on the integration nodes
+* Load the integration nodes with the core's wiring: 15 fF drawn in the comparator, 22.5 fF drawn in the
+* trim DAC and 2 fF between the two cells. A configuration that simulates a cell extracted sets that cell's
+* part to zero, because its wiring is then in its netlist.
+.param wire_comparator=15f
+.param wire_dac=22.5f
 xwire_intp intp vss cparasitic c=2f
 xwire_intn intn vss cparasitic c=2f
+xwire_comparator_intp intp vss cparasitic c={wire_comparator}
+xwire_comparator_intn intn vss cparasitic c={wire_comparator}
+xwire_dac_intp intp vss cparasitic c={wire_dac}
+xwire_dac_intn intn vss cparasitic c={wire_dac}
 
 * Start the decision latch in a held state, high or low. Its symmetric operating point is a valid solution and
 * would leave it at mid-rail until the first strobe, which shows as crowbar current in the charge figure.

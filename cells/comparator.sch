@@ -45,8 +45,8 @@ C {lab_pin.sym} -500 -470 0 0 {name=l16 lab=outp}
 C {lab_pin.sym} -500 -390 0 0 {name=l17 lab=outn}
 C {lab_wire.sym} -340 -500 0 0 {name=l18 lab=decided}
 T {tail} -60 -650 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=MT l=2.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {narrow and long: integration current, pair near weak inversion} -10 -522 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=MT l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {integration current for the drawn integration nodes, pair near weak inversion} -10 -522 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -470 0 0 {name=MT2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {opens once decided: saves the tail charge} -10 -432 0 0 0.16 0.16 {}
 C {lab_pin.sym} 20 -590 0 1 {name=l19 lab=vdd}
@@ -84,18 +84,18 @@ C {lab_pin.sym} 400 -170 0 1 {name=l38 lab=enable_n}
 T {latch} -200 -180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -120 -120 0 0 {name=M3 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {0.3 um2: latch offset} -130 -82 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 -20 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1 um2: latch offset} -130 18 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 80 0 0 {name=MA l=4u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {long: trip near 0.3 V} -130 118 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 -20 0 0 {name=M5 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5 um2: latch offset, small junctions on xp and outp} -130 18 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 80 0 0 {name=MA l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long: trip below 0.3 V} -130 118 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -120 0 1 {name=M4 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matches M3} 150 -82 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -20 0 1 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -20 0 1 {name=M6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches M5} 150 18 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 80 0 1 {name=MB l=4u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 80 0 1 {name=MB l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches MA} 150 118 0 0 0.16 0.16 {}
-T {MA, MB: long L puts the trip near 0.3 V, so the pair stays saturated at 0.05 V; 6 um2 for the offset and the trim step} -60 150 0 0 0.25 0.25 {}
-T {M5, M6: 1 um2 and M3, M4: 0.3 um2 for the latch offset, divided by the integration gain} -60 170 0 0 0.25 0.25 {}
+T {MA, MB: long L puts the trip below 0.3 V, so the pair stays saturated at 0.05 V; 3 um2 keeps their inverted gates small once the nodes overshoot} -60 150 0 0 0.25 0.25 {}
+T {M5, M6: 0.5 um2 and M3, M4: 0.3 um2 for the latch offset, divided by the integration gain} -60 170 0 0 0.25 0.25 {}
 C {lab_pin.sym} -100 -150 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} -100 -120 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 140 -150 0 0 {name=l41 lab=vdd}
@@ -138,12 +138,12 @@ C {lab_pin.sym} -380 -50 0 0 {name=l68 lab=xn}
 T {buffers keep the latch state off outp and outn} 560 -180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -120 0 0 {name=MBpp l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {minimum} 610 -82 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -20 0 0 {name=MBpn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {minimum} 610 18 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -20 0 0 {name=MBpn l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long: less crowbar while outp falls} 610 18 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 120 0 0 {name=MBnp l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {minimum} 610 158 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 220 0 0 {name=MBnn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {minimum} 610 258 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 220 0 0 {name=MBnn l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long: less crowbar while outn falls} 610 258 0 0 0.16 0.16 {}
 C {lab_pin.sym} 640 -150 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 640 -120 0 1 {name=l70 lab=vdd}
 C {lab_pin.sym} 640 90 0 1 {name=l71 lab=vdd}

@@ -376,12 +376,12 @@ cell comparator {vdd vss inp inn strobe decision intp intn} {
     {nmos vss
         {MNs          0.3  0.13 enable_n strobe vss}
         {M11          0.3  0.13 tail enable_n vss}
-        {M5           2    0.5  xp outn outp}
-        {M6           2    0.5  outn outp xn}
+        {M5           1    0.5  xp outn outp}
+        {M6           1    0.5  outn outp xn}
         {MDn1,MDn2    0.15 0.13 decided outp net1 outn vss}
-        {MBpn,MBnn    0.15 0.13 net3 outp vss outn net4}
+        {MBpn,MBnn    0.15 0.5  net3 outp vss outn net4}
         {M7,M8        0.3  0.13 intp enable_n vss enable_n intn}
-        {MA,MB        1.5  4    xp intp vss intn xn}
+        {MA,MB        1.5  2    xp intp vss intn xn}
         {MSr,MSs      0.3  0.13 latched net3 vss net4 held_n}
         {MQn,MHn      0.15 0.13 latched held_n vss latched held_n}
         {MOn          0.5  0.13 decision held_n vss}
@@ -395,7 +395,7 @@ cell comparator {vdd vss inp inn strobe decision intp intn} {
         {M3,M4        1    0.3  outp outn vdd outp outn}
         {MDp1,MDp2    0.15 0.13 decided outp vdd outn decided}
         {MBpp,MBnp    0.15 0.13 net3 outp vdd outn net4}
-        {MT           0.15 2    vdd enable_n net2}
+        {MT           0.3  1.5  vdd enable_n net2}
         {MT2          0.5  0.13 net2 decided tail}
         {M1,M2        2.5  2    [centroid tail inp intp inn intn tail]}
         {MQp,MHp      0.15 1    latched held_n vdd latched held_n}
@@ -418,11 +418,11 @@ cell trim_dac {vdd vss intp intn trim0 trim1 trim2 trim3 trim4} {
         {MNi0,MNi1    0.15 0.13 trim_n0 trim0 vss trim1 trim_n1}
         {MNi2,MNi3    0.15 0.13 trim_n2 trim2 vss trim3 trim_n3}
         {MNi4         0.15 0.13 trim_n4 trim4 vss}
-        {MUp          0.15 0.13 [units intp {trim0 trim1 trim2 trim3 trim4}]}
-        {MCp          1.5  1.8  intp all_high intp}
+        {MUp          0.15 0.14 [units intp {trim0 trim1 trim2 trim3 trim4}]}
+        {MCp          1.8  1.8  intp all_high intp}
         {MLh,MLl      0.15 20   all_high vdd vss vdd all_low}
-        {MCn          1.5  1.8  intn all_low intn}
-        {MUn          0.15 0.13 [units intn {trim_n0 trim_n1 trim_n2 trim_n3 trim_n4}]}
+        {MCn          1.8  1.8  intn all_low intn}
+        {MUn          0.15 0.14 [units intn {trim_n0 trim_n1 trim_n2 trim_n3 trim_n4}]}
     }
 } {
     {pmos vdd

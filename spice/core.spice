@@ -8,6 +8,6 @@ Xdac vdd vss intp intn trim0 trim1 trim2 trim3 trim4 trim_dac
 * estimated wire loads
 Xwire_ha ha vss cparasitic c=15f
 Xwire_hb hb vss cparasitic c=15f
-Xwire_intp intp vss cparasitic c=2f
-Xwire_intn intn vss cparasitic c=2f
+Xwire_intp intp vss cparasitic c=39.5f
+Xwire_intn intn vss cparasitic c=39.5f
 .ends core

@@ -17,7 +17,7 @@ didymorect is a 915 MHz RF energy-harvesting macro on IHP SG13G2. Twelve Dickson
 
 ## Results
 
-The rows are the specification's, judged by `signoff run signoff/didymorect.toml` in clean-clone CI runs on this machine (`.ci/run`), on the schematics with estimated wire loads. A dash marks a part that is not built. The figures come from the run of commit 9cc56aa (4780 s), whose circuits and benches are those of this commit.
+The rows are the specification's, judged by `signoff run signoff/didymorect.toml` in clean-clone CI runs on this machine (`.ci/run`), on the schematics with estimated wire loads. A dash marks a part that is not built. The figures come from the run of commit 9cc56aa (4780 s). The comparator, the trim DAC and the integration nodes' wire estimate have been resized since for the drawn cells (`doc/notes/core.md`), and the rows of the sampling core (supply, hold, trimmed offset, search) have not yet been run again in CI.
 
 | row | limit | worst figure | corner of the worst | from |
 |---|---|---|---|---|
@@ -49,9 +49,9 @@ Block figures that no row holds, all from the schematics:
 | clamp voltage at 300 uA | 1.21 V typical, 1.26 V slow_cold | clamp bench, `doc/notes/rectifier.md` |
 | highest lv oxide voltage at -5 dBm, fast_hot | 1.39 V | stress bench, `doc/notes/rectifier.md` |
 | untrimmed offset sigma, 30 samples at typical, slow_cold, fast_hot | 0.70, 0.70, 0.80 mV | trim in the CI run of commit 9cc56aa |
-| trim DAC levels at typical: fine steps, fine range, coarse range | at most 0.36 mV, +-5.1 mV, +-36.2 mV | comparator bench, `doc/notes/core.md` |
-| trim DAC fine range at slow_cold | +-4.14 mV (open, plan 4.5 mV) | comparator in `make test` |
-| comparator regeneration, slowest, slow_cold | 48 ns | comparator bench |
+| trim DAC levels at fast_hot: largest fine step, fine range, coarse range | 0.370 mV, +-5.25 mV, +-36.3 mV | comparator bench, `doc/notes/core.md` |
+| trim DAC fine range at slow_cold | +-3.20 mV (open, plan 4.5 mV) | comparator bench |
+| comparator regeneration, slowest, slow_cold | 37.1 ns | comparator bench |
 
 A schematic figure comes from ngspice on the xschem netlists with the kit's junction areas and estimated wire loads. The real-number model does not exist yet. Every row that is not met, and every part that is not built, is listed in `signoff/pending` with its reason.
 
@@ -82,10 +82,10 @@ They are the logic's sequence and reset benches in Icarus, a short deck in which
 | configuration | row | worst figure | corner | from |
 |---|---|---|---|---|
 | signoff/sample_hold.toml | droop over 20 us at 70 C, with the strobed comparator attached, within 0.5 mV | -0.117 mV | fast_hot | extracted sample and hold, SIGNOFF PASS |
-| signoff/comparator.toml | charge per decision, at most 500 fC | 517 fC, and no regeneration within the strobe at 0.45 V | fast_hot, slow_cold | extracted comparator, open |
-| signoff/trim_dac.toml | level of code 31 and of code 0, at least 20 mV each side | +19.45 and -19.17 mV | slow_cold | extracted trim DAC, open |
+| signoff/comparator.toml | charge per decision, at most 500 fC | 460.5 fC | fast_hot | extracted comparator, SIGNOFF PASS |
+| signoff/trim_dac.toml | level of code 31 and of code 0, at least 20 mV each side | +24.06 and -23.76 mV | slow_cold | extracted trim DAC, SIGNOFF PASS |
 
-All three pass DRC and LVS. The extracted comparator regenerates about twice as slowly as its schematic, because each latch output carries about 22 fF of wiring, and the trim DAC's own wiring divides its steps, so both must be sized again for their drawn loads. The trim DAC's configuration also plants a layout fault (a bit line slip in its device table), which LVS catches. `make layout` runs the project's own DRC and LVS scripts and writes snapshots, outside CI.
+All three pass DRC and LVS. The two drawn cells put about 37 fF of wiring on each integration node, which slowed the integration and divided the trim steps, so the comparator's tail and latch devices and the DAC's units were resized for the drawn loads and the schematics now carry 39.5 fF on each integration node. With both cells extracted, the slowest decision takes 56 ns at slow_cold, a decision draws at most 466 fC, and the coarse range is at least 23.7 mV, but the fine range reaches only 1.41 to 2.83 mV at slow_cold (`doc/notes/layout.md`). The trim DAC's configuration also plants a layout fault (a bit line slip in its device table), which LVS catches. `make layout` runs the project's own DRC and LVS scripts and writes snapshots, outside CI.
 
 ![comparator layout](doc/figures/comparator_layout.png)
 

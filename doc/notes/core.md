@@ -1,6 +1,6 @@
 # Sampling core
 
-The sampling core holds two samples of `sense` on 1 pF capacitors and compares them with a strobed comparator whose offset is set by a 5-bit segmented capacitive trim DAC on its integration nodes. The assembly is `spice/core.spice`. It instances `sample_hold`, `comparator` and `trim_dac` and adds estimated wire loads (kit `cparasitic`, 15 fF on each hold node and 2 fF on each integration node).
+The sampling core holds two samples of `sense` on 1 pF capacitors and compares them with a strobed comparator whose offset is set by a 5-bit segmented capacitive trim DAC on its integration nodes. The assembly is `spice/core.spice`. It instances `sample_hold`, `comparator` and `trim_dac` and adds estimated wire loads (kit `cparasitic`, 15 fF on each hold node and 39.5 fF on each integration node). The integration load is what the drawn cells extract (15 fF in the comparator and 22.5 fF in the trim DAC, `doc/notes/layout.md`) plus 2 fF for the connection between them.
 
 | core port | direction | function |
 |---|---|---|
@@ -43,24 +43,25 @@ The whole cell draws 7.0 nA from vdd at 100 kHz (typical, 20 us transient, phase
 
 ## Comparator
 
-The comparator integrates the input difference onto two capacitive nodes and then resolves it in a separate latch. While the strobe is low, `enable_n` holds the tail and both integration nodes (`intp`, `intn`) at vss, and four PMOS devices precharge both latch outputs (`outp`, `outn`) and the latch sources (`xp`, `xn`) to vdd. When the strobe rises, the tail switch MT connects the PMOS input pair to vdd and the pair charges `intp` and `intn`. The lower input draws more current, so its node rises faster. MA and MB are long lv NMOS devices with their gates on the integration nodes. Once the nodes reach their threshold, near 0.3 V, they start to discharge the latch through M5 and M6, the latch regenerates, and one output falls to vss. The NAND of the two outputs (`decided`) then opens MT2 in series with the tail, so the pair stops charging the integration nodes and its own channel. Two minimum inverters copy the outputs to a set-reset latch with NMOS set devices and weak PMOS pull-ups, which keeps `decision` until the next strobe.
+The comparator integrates the input difference onto two capacitive nodes and then resolves it in a separate latch. While the strobe is low, `enable_n` holds the tail and both integration nodes (`intp`, `intn`) at vss, and four PMOS devices precharge both latch outputs (`outp`, `outn`) and the latch sources (`xp`, `xn`) to vdd. When the strobe rises, the tail switch MT connects the PMOS input pair to vdd and the pair charges `intp` and `intn`. The lower input draws more current, so its node rises faster. MA and MB are long lv NMOS devices with their gates on the integration nodes. Once the nodes reach their threshold, below 0.3 V, they start to discharge the latch through M5 and M6, the latch regenerates, and one output falls to vss. The NAND of the two outputs (`decided`) then opens MT2 in series with the tail, so the pair stops charging the integration nodes and its own channel. Two minimum inverters copy the outputs to a set-reset latch with NMOS set devices and weak PMOS pull-ups, which keeps `decision` until the next strobe.
 
 The input pair stays saturated until the latch trips at every common mode from 0.05 to 0.45 V, because the trip voltage (the threshold of a 4 um long NMOS) lies below the tail voltage minus a saturation voltage even with the inputs at 0.05 V. The pair runs near weak inversion, so its current-to-transconductance ratio and the integration gain hardly move over the sense window. The offsets of the latch devices are divided by that gain, about 8 at typical.
 
 | device | size | reason |
 |---|---|---|
 | MPs, MNs | lv PMOS 0.5u/0.13u, lv NMOS 0.3u/0.13u | strobe inverter, minimum |
-| MT | lv PMOS 0.15u/2u | limits the integration current, so the pair runs near weak inversion and the trim step stays at 0.36 mV; the slowest decision is 48 ns at slow_cold |
+| MT | lv PMOS 0.3u/1.5u | sets the integration current for the drawn integration nodes (about 75 fF each), so the slowest decision is 56 ns at slow_cold on the extracted cells; a stronger MT raises the step and the charge |
 | MT2 | lv PMOS 0.5u/0.13u | opens the tail once decided, so that the tail does not rise to vdd and charge the pair's channel |
 | MDp1, MDp2, MDn1, MDn2 | lv minimum | NAND of `outp` and `outn` for MT2 |
 | M1, M2 | lv PMOS 10u/2u in 2 fingers, body to vdd | 20 um2 per side for the offset sigma; the width is held to 10 um because gate-edge tunnelling to the reset tail grows with width and droops the held voltage |
 | M11 | lv NMOS 0.3u/0.13u | tail reset, so the tail does not drift between strobes and drag the held voltages |
 | M7, M8 | lv NMOS 0.3u/0.13u | integration node resets, minimum load |
-| MA, MB | lv NMOS 1.5u/4u | long channel for a trip near 0.3 V; 6 um2 for their offset; their gate capacitance is part of the integration capacitance that sets the trim step |
-| M5, M6 | lv NMOS 2u/0.5u | 1 um2 for the latch offset |
+| MA, MB | lv NMOS 1.5u/2u | long channel for a trip below 0.3 V; 3 um2, because their gates invert when the integration nodes overshoot after the trip, and that charge dominates a decision at fast_hot |
+| M5, M6 | lv NMOS 1u/0.5u | 0.5 um2 for the latch offset, with small junctions on `xp`, `xn`, `outp` and `outn` |
 | M3, M4 | lv PMOS 1u/0.3u | 0.3 um2 for the latch offset |
 | M9, M10, M12, M13 | lv PMOS 0.3u/0.13u | precharge of the outputs and latch sources, minimum |
-| MBpp, MBpn, MBnp, MBnn | lv minimum | output buffers, so that the decision latch's state does not load `outp` and `outn` |
+| MBpp, MBnp | lv PMOS minimum | output buffers, so that the decision latch's state does not load `outp` and `outn` |
+| MBpn, MBnn | lv NMOS 0.15u/0.5u | buffer pull-downs, long to limit the crowbar current while an output falls |
 | MSr, MSs | lv NMOS 0.3u/0.13u | set devices, twice the latch pull-down |
 | MQp, MHp | lv PMOS 0.15u/1u | weak pull-ups of the decision latch |
 | MQn, MHn | lv NMOS 0.15u/0.13u | decision latch pull-downs, minimum |
@@ -72,15 +73,15 @@ Kit mismatch gives 2.2 mV um for the lv PMOS threshold and 3.9 mV um for the lv 
 
 The trim DAC loads the integration nodes. A unit is an lv NMOS whose source and drain are tied to an integration node. With its gate at vdd its channel is inverted over the whole integration (the node stays below 0.6 V), and with its gate at vss only its overlap and junction remain. Extra capacitance on a node slows its rise, which shifts the offset by about n U_T times the relative change. The level therefore rises with capacitance on `intp` and falls with capacitance on `intn`.
 
-The fine segment moves units between the two nodes. Bit i switches 2^i units on `intp` from `trim<i>` and 2^i units on `intn` from its complement, so the sum of the two loads does not depend on the code and the steps stay uniform. The unit (0.15u by 0.13u) moves the level by about 0.18 mV on one node, 0.36 mV per code. Code 16 sits half a step above code 15, so the fine segment runs from code 1 to code 30, 14.5 steps each side of zero.
+The fine segment moves units between the two nodes. Bit i switches 2^i units on `intp` from `trim<i>` and 2^i units on `intn` from its complement, so the sum of the two loads does not depend on the code and the steps stay uniform. The unit (0.15u by 0.14u) moves the level by at most 0.37 mV per code on the schematic (fast_hot) and by 0.24 mV on the extracted cells. Code 16 sits half a step above code 15, so the fine segment runs from code 1 to code 30, 14.5 steps each side of zero.
 
-The coarse segment is one large unit on each node (1.5u by 1.8u), off at every code but one. Five series PMOS on the complements of the bits pull the gate of MCp (on `intp`) to vdd at code 31, and five series PMOS on the bits pull the gate of MCn (on `intn`) to vdd at code 0. A 20 um long NMOS with its gate at vdd pulls each gate to vss otherwise. It draws about 1 uA at its end code only, and it discharges the coarse gate within about 50 ns when the code leaves 0 or 31. The levels are monotonic by construction, because the fine units are copies of one unit and the coarse units only act at the end codes.
+The coarse segment is one large unit on each node (1.8u by 1.8u), off at every code but one. Five series PMOS on the complements of the bits pull the gate of MCp (on `intp`) to vdd at code 31, and five series PMOS on the bits pull the gate of MCn (on `intn`) to vdd at code 0. A 20 um long NMOS with its gate at vdd pulls each gate to vss otherwise. It draws about 1 uA at its end code only, and it discharges the coarse gate within about 50 ns when the code leaves 0 or 31. The levels are monotonic by construction, because the fine units are copies of one unit and the coarse units only act at the end codes.
 
 | device | size | reason |
 |---|---|---|
 | MPi0 to MPi4, MNi0 to MNi4 | lv minimum | complements of the trim bits |
-| MUp0 to MUp4, MUn0 to MUn4 | lv NMOS 0.15u/0.13u units, 2^i fingers | fine units; the minimum length gives the 0.36 mV step |
-| MCp, MCn | lv NMOS 1.5u/1.8u | coarse units, 2.7 um2 so that the end codes pass 20 mV at every corner |
+| MUp0 to MUp4, MUn0 to MUn4 | lv NMOS 0.15u/0.14u units, 2^i fingers | fine units; the schematic's largest step stays below 0.4 mV at fast_hot |
+| MCp, MCn | lv NMOS 1.8u/1.8u | coarse units, 3.2 um2 so that the end codes pass 20 mV at every corner on the extracted cells |
 | MCh4 to MCh0, MCl4 to MCl0 | lv PMOS minimum | end-code detectors for codes 31 and 0 |
 | MLh, MLl | lv NMOS 0.15u/20u | pull the coarse gates to vss, about 1 uA only at the end code |
 
@@ -96,7 +97,7 @@ Levels at typical (comparator bench at typical, schematic, 0.28 V common mode, n
 
 ## Results
 
-`benches/comparator.sp` holds each input on 1 pF, opens the sources 5 ns before a single 100 ns strobe and reads the decision after it. Every run checks that one precharged output fell below 20% of the supply within the strobe. The bench decides for +1, -1, +0.3 and -0.3 mV at common modes of 0.05, 0.25 and 0.45 V and prints the slowest regeneration (from the strobe edge to an output crossing half the supply), the differential change of the held inputs across the strobe and its reset as the kickback, the charge drawn from vdd over the strobe and its reset at 0.25 V and +1 mV, and the bisected offset at 0.25 V and code 16. It then finds the level of every code at 0.28 V, the trim-mode common mode. Code 16 is bisected over 90 mV, and every other code is bisected first in a 0.16 mV bracket around its neighbour's level plus the last step, then next to its neighbour, then over the whole range, so that a missed guess costs runs but never gives a wrong level. The bench prints `level_00` to `level_31`, the largest step between codes 1 and 30, the fine range (level 30 and minus level 1), the coarse range (level 31 and minus level 0) and a monotonic flag. It quits with an error when a measure does not run, a run does not regenerate, a decision sits at mid-rail or a level lies beyond 45 mV. It runs with `reltol=1e-4`, because at the default tolerance the level steps carried several tens of microvolts of noise at fast_hot. The integration nodes carry the core's 2 fF wire loads, so the levels are those of the assembled core.
+`benches/comparator.sp` holds each input on 1 pF, opens the sources 5 ns before a single 100 ns strobe and reads the decision after it. Every run checks that one precharged output fell below 20% of the supply within the strobe. The bench decides for +1, -1, +0.3 and -0.3 mV at common modes of 0.05, 0.25 and 0.45 V and prints the slowest regeneration (from the strobe edge to an output crossing half the supply), the differential change of the held inputs across the strobe and its reset as the kickback, the charge drawn from vdd over the strobe and its reset at 0.25 V and +1 mV, and the bisected offset at 0.25 V and code 16. It then finds the level of every code at 0.28 V, the trim-mode common mode. Code 16 is bisected over 90 mV, and every other code is bisected first in a 0.16 mV bracket around its neighbour's level plus the last step, then next to its neighbour, then over the whole range, so that a missed guess costs runs but never gives a wrong level. The bench prints `level_00` to `level_31`, the largest step between codes 1 and 30, the fine range (level 30 and minus level 1), the coarse range (level 31 and minus level 0) and a monotonic flag. It quits with an error when a measure does not run, a run does not regenerate, a decision sits at mid-rail or a level lies beyond 45 mV. It runs with `reltol=1e-4`, because at the default tolerance the level steps carried several tens of microvolts of noise at fast_hot. The integration nodes carry the core's 39.5 fF wire loads as three parts: 2 fF between the cells, `wire_comparator` (15 fF) and `wire_dac` (22.5 fF). A configuration that simulates a drawn cell extracted sets that cell's part to zero, because the wiring is then in the netlist.
 
 The last two columns run the bench at the process corner with 27 C and 1.2 V (`--at temp=27 --at vdd=1.2`), which is where the trim is made.
 
@@ -115,6 +116,23 @@ The last two columns run the bench at the process corner with 27 C and 1.2 V (`-
 | comparator.monotonic | 1 | 1 | 1 | 1 | 1 |
 | comparator.level_runs | 179 | 186 | 179 | 179 | 179 |
 | wall time | 167 s | 166 s | 168 s | 148 s | 164 s |
+
+The table above is of the sizing before the drawn cells (MT 0.15u/2u, MA and MB 1.5u/4u, M5 and M6 2u/0.5u, units 0.15u/0.13u, coarse units 1.5u/1.8u) with 2 fF on each integration node. With the sizes and the 39.5 fF wire loads of this note, the comparator bench on the schematics (`signoff sim signoff/didymorect.toml comparator --corner X`) gives:
+
+| figure | slow_cold | fast_hot |
+|---|---|---|
+| comparator.wrong_decisions (of 12) | 0 | 0 |
+| comparator.regeneration_ns (slowest) | 37.1 | 15.5 |
+| comparator.charge_fc | 131 | 262 |
+| comparator.offset_mv (code 16) | 0.11 | 0.21 |
+| comparator.fine_step_max_mv | 0.226 | 0.370 |
+| comparator.fine_range_negative_mv | 3.20 | 5.25 |
+| comparator.fine_range_positive_mv | 3.22 | 5.33 |
+| comparator.coarse_range_negative_mv | 25.9 | 36.3 |
+| comparator.coarse_range_positive_mv | 25.9 | 36.3 |
+| comparator.monotonic | 1 | 1 |
+
+The stronger tail current moves the pair further into moderate inversion at fast_hot, so the step now varies by a factor of 1.64 between slow_cold and fast_hot, and the fine range at slow_cold fell from 4.14 to 3.20 mV. The figures on both cells extracted are in `doc/notes/layout.md`.
 
 The table was run before the output buffer. With it, and with the latch held before each decision, the comparator bench at slow_cold and fast_hot gave the same decisions, regeneration times, offsets and levels, and a charge of 104 fC at slow_cold and 285 fC at fast_hot. The charge is lower because the +1 mV decision that it is measured on now starts with the latch already high, so the latch and the pin do not toggle.
 
@@ -147,6 +165,11 @@ Not run with this core before the CI run: the trim bench at slow_cold and fast_h
 
 ## Design notes
 
+- With both drawn cells extracted, each integration node carried about 37 fF of wiring and the fine units' diffusion strips, against 2 fF in the schematics, so at slow_cold and 0.45 V the nodes needed about 89 ns after the strobe to reach 0.3 V (36 ns on the schematic) and the +1 mV decision did not regenerate within the strobe. The latch outputs' 22 fF added only a few ns. MT was made stronger (0.3u/1.5u) and the wire estimate raised to 39.5 fF.
+- A stronger MT alone did not lower the charge: at fast_hot the nodes overshoot to about 0.7 V after the trip, before `decided` opens MT2, and that overshoot inverts the gates of MA and MB and the pair's channel. Of the 549 fC per decision at fast_hot on the drawn cells as first sized, MT carried 149 fC, the precharge devices 112 fC, the strobe inverter 60 fC, and the NAND and the buffer of the falling output 81 fC each, mostly crowbar current. With MT 0.3u/0.6u, MT alone carried 244 fC of 588 fC. Halving the length of MA and MB saved about 55 fC, halving M5 and M6 about 20 fC, and long buffer pull-downs about 6 fC. Wider MA and MB (3u/4u), or latch devices from half to one and a half times their width, moved neither the regeneration nor the charge by more than a few percent.
+- Taking `decided` from `xp` and `xn`, so that the tail opens at the trip, froze the integration nodes before the difference had grown and gave a wrong decision at +1 mV.
+- NAND pull-downs (MDn1, MDn2) 0.5 um long put 0.19 mV of offset on the schematic at fast_hot, because the stack loads `outp` and `outn` differently, and three decisions at -0.3 mV came out wrong. They are minimum again.
+- The kit's model of a minimum-length unit extracted (`pre_layout=0`) changes its capacitance by about 0.6 of the schematic's (`pre_layout=1`, which moves the charge length and the overlap). The extracted trim DAC without any wiring reached only +-3.1 mV of fine range at typical against +-5.3 mV on the schematic, and +-4.5 mV with `pre_layout=1` on its devices. The unit is 0.14 um long so that the schematic's largest step stays below 0.4 mV at fast_hot, and the extracted steps are about 0.65 of the schematic's.
 - The decision latch first drove the `decision` port itself, through its weak pull-up (0.15u/1u). In the whole circuit the port carries the host pin's 1 pF (`benches/inc/pins.inc`), which that pull-up could not raise within the strobe, so the latch fell back to 0 when the strobe ended and every decision read as "probe better". The CI run of commit 13cedb8 showed it: search_step at typical and at fast_hot, -15 dBm, went 1 0 0 and 2 1 0 where the probe sat 15 to 18 mV below the start on the hold capacitors, and only the steps whose probe was better came out right. The comparator bench loaded the port with 20 fF and did not see it. The latch now drives an output inverter (MOp 1u, MOn 0.5u), and the comparator and trim benches load the port with the pin's 1 pF. The comparator bench starts each decision from the opposite state, so that the latch and the buffer must turn the pin both ways, except the +1 mV run at 0.25 V, which starts high so that the pin's charge, the host's load, stays out of the charge figure.
 - The operating point of `sample_hold` alone does not converge (gmin and source stepping fail), because a held node connects to nothing but its off switch. A 10 Tohm shunt on ha and hb alone was enough to make it converge, so the held nodes and not the boost nodes were the cause. With the comparator attached, the operating point of the core converged at once with no option, at typical with clk high and low and sense at 0.05 and 0.45 V, and every bench now runs without `.option rshunt`. The boost nodes have DC paths through their select logic.
 - With a 10 ns step limit the transient missed the latch regeneration and left both outputs near 0.33 V for the whole strobe. The trim bench now limits the step to 1 ns.

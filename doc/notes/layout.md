@@ -20,8 +20,8 @@ The channel is filled in groups from the NMOS side up, in the order each cell gi
 
 | cell | size (um) | schematic devices | drawn fingers and units | channel tracks |
 |---|---|---|---|---|
-| comparator | 54.7 x 19.7 | 35 MOS | 41 fingers and 2 dummies | 22 |
-| trim_dac | 120.6 x 14.0 | 34 MOS | 86 fingers | 16 |
+| comparator | 54.2 x 19.2 | 35 MOS | 41 fingers and 2 dummies | 22 |
+| trim_dac | 120.6 x 14.3 | 34 MOS | 86 fingers | 16 |
 | sample_hold | 151.6 x 27.1 | 14 MOS, 4 MIM | 14 fingers, 10 MIM units | 16 |
 
 The trim DAC is long because the two 20 um long pull-downs (MLh, MLl) lie in the NMOS row, and the sample and hold is long because its eight hold units and two boost capacitors sit in one row to the right of the PMOS row.
@@ -71,19 +71,19 @@ The shields move about 30 fF from the switching nets to vss, which is 3% of the 
 
 Comparator, total capacitance of each net of a pair (fF):
 
-| pair | 2adaa3e | now |
-|---|---|---|
-| intp, intn | 14.80, 13.08 | 16.14, 16.00 |
-| outp, outn | 27.57, 24.36 | 22.30, 22.65 |
-| inp, inn | 13.99, 9.39 | 12.15, 11.51 |
-| xp, xn | 9.38, 9.80 | 9.99, 11.27 |
-| net3, net4 | 10.23, 12.85 | 10.15, 10.16 |
+| pair | 2adaa3e | first sizing | resized |
+|---|---|---|---|
+| intp, intn | 14.80, 13.08 | 16.14, 16.00 | 15.12, 15.01 |
+| outp, outn | 27.57, 24.36 | 22.30, 22.65 | 22.18, 22.52 |
+| inp, inn | 13.99, 9.39 | 12.15, 11.51 | 12.16, 11.50 |
+| xp, xn | 9.38, 9.80 | 9.99, 11.27 | 9.87, 10.73 |
+| net3, net4 | 10.23, 12.85 | 10.15, 10.16 | 8.93, 9.09 |
 
 The latch moved next to its precharge devices, which shortened outp and outn from about 40 um to 11 um of track. The shields add back part of what the shorter tracks save, because every stub still crosses most of the channel. The two nets of each pair see the same length and the same supplies beside them, but their stubs differ. The net on the lower out track carries about 1.1 fF more than the one above, whichever net it is. Mirroring M9 and M10 (outn first) puts that back to within 0.35 fF. xp and xn are still packed with the other nets, and xn carries 1.3 fF more.
 
 `signoff run signoff/comparator.toml --only lvs,drc,pex` passes all three checks, with 206.4 fF of wiring in all (167.7 fF at 2adaa3e).
 
-The comparator bench (`benches/comparator.sp`) was run on the extracted comparator with `signoff sim signoff/comparator.toml comparator`, one corner at a time. The decision figures below come from the configuration's own run (`signoff run signoff/comparator.toml`, which reads the decisions alone), after the level loop was given until the end of the strobe.
+The comparator bench (`benches/comparator.sp`) was run on the extracted comparator as first sized with `signoff sim signoff/comparator.toml comparator`, one corner at a time. The decision figures below come from the configuration's own run (`signoff run signoff/comparator.toml`, which reads the decisions alone), after the level loop was given until the end of the strobe.
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -103,7 +103,7 @@ Trim DAC, total capacitance of each integration node (fF):
 | intp, vdd shield, intn on three tracks | 30.1 | 50.2 | vdd 11.0, vdd 22.4 |
 | intp and intn on one track under a vdd shield | 22.4 | 22.2 | trim4 6.3, trim_n4 6.3 |
 
-Each unit finger has a diffusion stub on intp (or intn) beside the gate stubs of its bit, and the stubs run up to the nets' tracks side by side. With intp packed on the twelfth track its stubs were 6 um long and coupled about 2.5 fF a finger to the bit lines, and intn sat on the fourth. The comparator bench with the extracted trim DAC and the comparator's schematic then gave an offset of 21 mV at code 16 and a negative range of only 1.6 mV. Both nodes now use the lowest track, which they share because the pull-downs MLh and MLl now lie between MCp and MCn, so their stubs are short and equal. `signoff run signoff/trim_dac.toml` then gives:
+Each unit finger has a diffusion stub on intp (or intn) beside the gate stubs of its bit, and the stubs run up to the nets' tracks side by side. With intp packed on the twelfth track its stubs were 6 um long and coupled about 2.5 fF a finger to the bit lines, and intn sat on the fourth. The comparator bench with the extracted trim DAC and the comparator's schematic then gave an offset of 21 mV at code 16 and a negative range of only 1.6 mV. Both nodes now use the lowest track, which they share because the pull-downs MLh and MLl now lie between MCp and MCn, so their stubs are short and equal. `signoff run signoff/trim_dac.toml` with the units as first sized then gives:
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -116,6 +116,25 @@ Each unit finger has a diffusion stub on intp (or intn) beside the gate stubs of
 
 The offset is the designed half step and the levels are monotonic, but the DAC's own wiring (about 20 fF on each integration node, against the 2 fF that the schematics estimate) divides every step, so both segments fall short of the plan: the coarse range misses 20 mV at slow_cold and the fine range is about half of 4.5 mV at every corner. The units must be sized for the drawn load.
 
+## Both cells sized for the drawn loads
+
+Extracted together, the two cells put about 37 fF of wiring on each integration node (15 fF in the comparator, 22.5 fF in the trim DAC), and the fine units' diffusion strips add junction capacitance that the schematic units do not have. The integration, not the latch, then set the decision time: at slow_cold and 0.45 V the nodes reached 0.3 V about 89 ns after the strobe. The comparator and the DAC were resized together (`doc/notes/core.md`): MT 0.3u/1.5u, MA and MB 1.5u/2u, M5 and M6 1u/0.5u, buffer pull-downs 0.5 um long, fine units 0.15u/0.14u and coarse units 1.8u/1.8u. The device tables in `layout/core.tcl` follow, and the channel keeps its tracks.
+
+The figures below are from the comparator bench on both cells extracted at once, in a configuration that lists `comparator` and `trim_dac` with their layouts and no schematic includes, run as `signoff sim CONFIG comparator --corner X --at wire_comparator=0 --at wire_dac=0`.
+
+| figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| slowest regeneration (ns) | 34.6 | 56.3 | 25.6 |
+| charge per decision (fC) | 348 | 303 | 466 |
+| wrong decisions | 3 of 12 | 3 of 12 | 3 of 12 |
+| offset at code 16 (mV) | 0.84 | 0.77 | 0.84 |
+| coarse range, code 31 and code 0 (mV) | +30.95, -29.43 | +25.00, -23.67 | +35.38, -33.92 |
+| fine range, code 30 and code 1 (mV) | +3.59, -2.03 | +2.83, -1.41 | +4.16, -2.65 |
+| largest fine step (mV) | 0.199 | 0.150 | 0.241 |
+| monotonic | 1 | 1 | 1 |
+
+Every decision regenerates within the strobe, the slowest at 0.45 V and -1 mV. Each wrong decision is at -0.3 mV, because the extracted cells add about 0.65 mV of offset to the half step, which the trim removes. Part of it is the comparator's (0.62 mV with the DAC as schematic), where lower integration gain now refers the imbalance of xp and xn (0.86 fF) and of outp and outn (0.34 fF) to the input, and part is the DAC's, whose intp carries 0.2 fF more than intn (0.33 to 0.43 mV with the comparator as schematic). The extracted fine steps are about 0.65 of the schematic's, because the kit's model changes a short unit's capacitance less when it is extracted (`pre_layout=0`). The unit is sized for the schematic's 0.4 mV step, so the extracted fine range stays short of 4.5 mV.
+
 ## Sign-off configurations
 
 Each drawn cell has a configuration of kind analog, which `.ci/run` runs after `make all` has drawn the cells: DRC in the kit's KLayout deck, LVS, extraction (capacitance with coupling) and one row on the cell alone, simulated on its extracted netlist at typical, slow_cold and fast_hot. The other core cells that a bench needs come in as schematics through `[spice] include`.
@@ -123,8 +142,15 @@ Each drawn cell has a configuration of kind analog, which `.ci/run` runs after `
 | configuration | bench | row | result |
 |---|---|---|---|
 | signoff/sample_hold.toml | hold, at 70 C | droop within 0.5 mV | SIGNOFF PASS |
-| signoff/comparator.toml | comparator, decisions alone (`levels = 0`) | charge at most 500 fC | open: no regeneration at slow_cold, 517 fC at fast_hot |
-| signoff/trim_dac.toml | comparator, with the level table | code 31 at least 20 mV and code 0 at least 20 mV below zero | open: 19.45 and 19.17 mV at slow_cold |
+| signoff/comparator.toml | comparator, decisions alone (`levels = 0`, `wire_comparator = 0`) | charge at most 500 fC | SIGNOFF PASS, 460.5 fC at fast_hot |
+| signoff/trim_dac.toml | comparator, with the level table (`wire_dac = 0`) | code 31 at least 20 mV and code 0 at least 20 mV below zero | SIGNOFF PASS, 24.06 and 23.76 mV at slow_cold |
+
+Each configuration simulates its own cell extracted and the other as a schematic, with the other cell's wire estimate on the integration nodes. The last runs (`signoff run signoff/comparator.toml` and `signoff run signoff/trim_dac.toml`) gave:
+
+| configuration | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| comparator, charge per decision | 343.3 fC | 300.5 fC | 460.5 fC |
+| trim_dac, code 31 and code 0 | +29.68, -29.26 mV | +24.06, -23.76 mV | +32.58, -32.13 mV |
 
 The trim DAC's configuration also plants a layout fault, a bit line slip in the device table (`tests/faults/trim_unit_wrong_bit.patch`), which its LVS catches.
 
@@ -193,8 +219,7 @@ Magic warns once for every device whose source and drain are one net while it ex
 ## Not done yet
 
 - The core assembly: the three cells are separate, and ha, hb, intp and intn are not wired between them.
-- Units of the trim DAC sized for its drawn wiring, so that both segments reach their ranges on the extracted cell.
+- A fine segment that reaches 4.5 mV each side on the extracted cells with steps of at most 0.4 mV.
 - The specification's rows on the extracted cells, with the parallel fingers merged so that the whole circuit costs no more than with the schematics.
-- A comparator that decides on its extracted layout. outp and outn need wiring of a few fF, for example a local connection between the latch devices of the two rows outside the channel, or a stronger latch.
 - Balancing xp and xn, which are still packed with the other nets.
 - A more compact floorplan: a 2 by 4 array of hold units would roughly halve the width of the sample and hold but needs TopMetal1 routing between the columns, and the trim DAC's long pull-downs could be folded.
