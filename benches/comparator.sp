@@ -39,11 +39,11 @@ xdac vdd vss intp intn trim0 trim1 trim2 trim3 trim4 trim_dac
 * the decision pin's load, as the host's
 cdecision decision 0 1p
 
-* Load the integration nodes with the core's wiring: 15 fF drawn in the comparator, 22.5 fF drawn in the
-* trim DAC and 2 fF between the two cells. A configuration that simulates a cell extracted sets that cell's
-* part to zero, because its wiring is then in its netlist.
-.param wire_comparator=15f
-.param wire_dac=22.5f
+* Load the integration nodes with 2 fF between the two cells and with the wiring drawn inside a cell that
+* runs as a schematic: 15 fF in the comparator and 22.5 fF in the trim DAC. The drawn cells run extracted,
+* with their wiring in their netlists, wherever both are in the core, so both parts default to zero.
+.param wire_comparator=0
+.param wire_dac=0
 xwire_intp intp vss cparasitic c=2f
 xwire_intn intn vss cparasitic c=2f
 xwire_comparator_intp intp vss cparasitic c={wire_comparator}

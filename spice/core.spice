@@ -5,9 +5,9 @@ Xhold vdd vss sense clk phase both ha hb sample_hold
 Xcomparator vdd vss ha hb strobe decision intp intn comparator
 Xdac vdd vss intp intn trim0 trim1 trim2 trim3 trim4 trim_dac
 
-* estimated wire loads
-Xwire_ha ha vss cparasitic c=15f
-Xwire_hb hb vss cparasitic c=15f
-Xwire_intp intp vss cparasitic c=39.5f
-Xwire_intn intn vss cparasitic c=39.5f
+* routes between the drawn cells, which are not assembled yet
+Xwire_ha ha vss cparasitic c=5f
+Xwire_hb hb vss cparasitic c=5f
+Xwire_intp intp vss cparasitic c=2f
+Xwire_intn intn vss cparasitic c=2f
 .ends core
