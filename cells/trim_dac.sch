@@ -26,9 +26,9 @@ C {lab_pin.sym} 20 -410 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -440 0 0 {name=l4 lab=vss}
 C {lab_pin.sym} -60 -490 0 0 {name=l5 lab=trim0}
 C {lab_pin.sym} 70 -490 0 0 {name=l6 lab=trim_n0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MUp0 l=0.14u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {unit 0.15u x 0.14u: at most 0.4 mV per code at fast_hot on the schematic} -10 -162 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MUn0 l=0.14u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MUp0 l=0.16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {unit 0.15u x 0.16u: at most 0.4 mV per code at fast_hot on the schematic} -10 -162 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MUn0 l=0.16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {1 unit} -10 38 0 0 0.16 0.16 {}
 C {lab_pin.sym} 20 -200 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
@@ -44,9 +44,9 @@ C {lab_pin.sym} 220 -410 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} 220 -440 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 140 -490 0 0 {name=l15 lab=trim1}
 C {lab_pin.sym} 270 -490 0 0 {name=l16 lab=trim_n1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=MUp1 l=0.14u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=MUp1 l=0.16u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {2 units} 190 -162 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MUn1 l=0.14u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MUn1 l=0.16u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {2 units} 190 38 0 0 0.16 0.16 {}
 C {lab_pin.sym} 220 -200 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=l18 lab=vss}
@@ -62,9 +62,9 @@ C {lab_pin.sym} 420 -410 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 420 -440 0 0 {name=l24 lab=vss}
 C {lab_pin.sym} 340 -490 0 0 {name=l25 lab=trim2}
 C {lab_pin.sym} 470 -490 0 0 {name=l26 lab=trim_n2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MUp2 l=0.14u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MUp2 l=0.16u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {4 units} 390 -162 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MUn2 l=0.14u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MUn2 l=0.16u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {4 units} 390 38 0 0 0.16 0.16 {}
 C {lab_pin.sym} 420 -200 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l28 lab=vss}
@@ -80,9 +80,9 @@ C {lab_pin.sym} 620 -410 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 620 -440 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 540 -490 0 0 {name=l35 lab=trim3}
 C {lab_pin.sym} 670 -490 0 0 {name=l36 lab=trim_n3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=MUp3 l=0.14u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=MUp3 l=0.16u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {8 units} 590 -162 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MUn3 l=0.14u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MUn3 l=0.16u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {8 units} 590 38 0 0 0.16 0.16 {}
 C {lab_pin.sym} 620 -200 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l38 lab=vss}
@@ -98,9 +98,9 @@ C {lab_pin.sym} 820 -410 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 820 -440 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} 740 -490 0 0 {name=l45 lab=trim4}
 C {lab_pin.sym} 870 -490 0 0 {name=l46 lab=trim_n4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=MUp4 l=0.14u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=MUp4 l=0.16u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {16 units} 790 -162 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MUn4 l=0.14u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MUn4 l=0.16u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {16 units} 790 38 0 0 0.16 0.16 {}
 C {lab_pin.sym} 820 -200 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l48 lab=vss}
@@ -109,9 +109,9 @@ C {lab_pin.sym} 780 0 0 0 {name=l50 lab=trim_n4}
 C {lab_pin.sym} -100 -260 0 0 {name=l51 lab=intp}
 C {lab_pin.sym} -100 -60 0 0 {name=l52 lab=intn}
 T {coarse segment} 860 -330 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 1 {name=MCp l=1.8u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {3.2 um2: its end code passes 20 mV at every corner with the drawn wiring} 990 -162 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 1 {name=MCn l=1.8u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 1 {name=MCp l=1.8u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 um2: its end code passes 20 mV at every corner with the drawn wiring} 990 -162 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 1 {name=MCn l=1.8u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches MCp, on at code 0} 990 38 0 0 0.16 0.16 {}
 C {lab_pin.sym} 980 -200 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 980 0 0 0 {name=l54 lab=vss}

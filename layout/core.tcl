@@ -395,7 +395,7 @@ cell comparator {vdd vss inp inn strobe decision intp intn} {
         {M3,M4        1    0.3  outp outn vdd outp outn}
         {MDp1,MDp2    0.15 0.13 decided outp vdd outn decided}
         {MBpp,MBnp    0.15 0.13 net3 outp vdd outn net4}
-        {MT           0.3  1.5  vdd enable_n net2}
+        {MT           0.15 2    vdd enable_n net2}
         {MT2          0.5  0.13 net2 decided tail}
         {M1,M2        2.5  2    [centroid tail inp intp inn intn tail]}
         {MQp,MHp      0.15 1    latched held_n vdd latched held_n}
@@ -418,11 +418,11 @@ cell trim_dac {vdd vss intp intn trim0 trim1 trim2 trim3 trim4} {
         {MNi0,MNi1    0.15 0.13 trim_n0 trim0 vss trim1 trim_n1}
         {MNi2,MNi3    0.15 0.13 trim_n2 trim2 vss trim3 trim_n3}
         {MNi4         0.15 0.13 trim_n4 trim4 vss}
-        {MUp          0.15 0.14 [units intp {trim0 trim1 trim2 trim3 trim4}]}
-        {MCp          1.8  1.8  intp all_high intp}
+        {MUp          0.15 0.16 [units intp {trim0 trim1 trim2 trim3 trim4}]}
+        {MCp          2.2  1.8  intp all_high intp}
         {MLh,MLl      0.15 20   all_high vdd vss vdd all_low}
-        {MCn          1.8  1.8  intn all_low intn}
-        {MUn          0.15 0.14 [units intn {trim_n0 trim_n1 trim_n2 trim_n3 trim_n4}]}
+        {MCn          2.2  1.8  intn all_low intn}
+        {MUn          0.15 0.16 [units intn {trim_n0 trim_n1 trim_n2 trim_n3 trim_n4}]}
     }
 } {
     {pmos vdd

@@ -49,9 +49,9 @@ Block figures that no row holds, all from the schematics:
 | clamp voltage at 300 uA | 1.21 V typical, 1.26 V slow_cold | clamp bench, `doc/notes/rectifier.md` |
 | highest lv oxide voltage at -5 dBm, fast_hot | 1.39 V | stress bench, `doc/notes/rectifier.md` |
 | untrimmed offset sigma, 30 samples at typical, slow_cold, fast_hot | 0.70, 0.70, 0.80 mV | trim in the CI run of commit 9cc56aa |
-| trim DAC levels at fast_hot: largest fine step, fine range, coarse range | 0.370 mV, +-5.25 mV, +-36.3 mV | comparator bench, `doc/notes/core.md` |
-| trim DAC fine range at slow_cold | +-3.20 mV (open, plan 4.5 mV) | comparator bench |
-| comparator regeneration, slowest, slow_cold | 37.1 ns | comparator bench |
+| trim DAC levels at fast_hot: largest fine step, fine range, coarse range | 0.373 mV, +-5.30 mV, +-35.2 mV | comparator bench, `doc/notes/core.md` |
+| trim DAC fine range at slow_cold | +-3.27 mV (open, plan 4.5 mV) | comparator bench |
+| comparator regeneration, slowest, slow_cold | 67.6 ns | comparator bench |
 
 A schematic figure comes from ngspice on the xschem netlists with the kit's junction areas and estimated wire loads. The real-number model does not exist yet. Every row that is not met, and every part that is not built, is listed in `signoff/pending` with its reason.
 
@@ -82,10 +82,10 @@ They are the logic's sequence and reset benches in Icarus, a short deck in which
 | configuration | row | worst figure | corner | from |
 |---|---|---|---|---|
 | signoff/sample_hold.toml | droop over 20 us at 70 C, with the strobed comparator attached, within 0.5 mV | -0.117 mV | fast_hot | extracted sample and hold, SIGNOFF PASS |
-| signoff/comparator.toml | charge per decision, at most 500 fC | 460.5 fC | fast_hot | extracted comparator, SIGNOFF PASS |
-| signoff/trim_dac.toml | level of code 31 and of code 0, at least 20 mV each side | +24.06 and -23.76 mV | slow_cold | extracted trim DAC, SIGNOFF PASS |
+| signoff/comparator.toml | charge per decision, at most 500 fC | 449.6 fC, and no regeneration within the strobe at 0.45 V | fast_hot, slow_cold | extracted comparator, open |
+| signoff/trim_dac.toml | level of code 31 and of code 0, at least 20 mV each side | +23.02 and -22.81 mV | slow_cold | extracted trim DAC, SIGNOFF PASS |
 
-All three pass DRC and LVS. The two drawn cells put about 37 fF of wiring on each integration node, which slowed the integration and divided the trim steps, so the comparator's tail and latch devices and the DAC's units were resized for the drawn loads and the schematics now carry 39.5 fF on each integration node. With both cells extracted, the slowest decision takes 56 ns at slow_cold, a decision draws at most 466 fC, and the coarse range is at least 23.7 mV, but the fine range reaches only 1.41 to 2.83 mV at slow_cold (`doc/notes/layout.md`). The trim DAC's configuration also plants a layout fault (a bit line slip in its device table), which LVS catches. `make layout` runs the project's own DRC and LVS scripts and writes snapshots, outside CI.
+All three pass DRC and LVS. The two drawn cells put about 37 fF of wiring on each integration node, which slowed the integration and divided the trim steps, so the comparator's latch devices and the DAC's units were resized for the drawn loads and the schematics now carry 39.5 fF on each integration node. The extracted comparator draws at most 450 fC a decision but still misses the strobe at slow_cold and 0.45 V. A tail switch strong enough to meet it broke the trim on the schematic, so a longer strobe or less integration capacitance is needed (`doc/notes/layout.md`). The trim DAC's configuration also plants a layout fault (a bit line slip in its device table), which LVS catches. `make layout` runs the project's own DRC and LVS scripts and writes snapshots, outside CI.
 
 ![comparator layout](doc/figures/comparator_layout.png)
 

@@ -50,7 +50,7 @@ The input pair stays saturated until the latch trips at every common mode from 0
 | device | size | reason |
 |---|---|---|
 | MPs, MNs | lv PMOS 0.5u/0.13u, lv NMOS 0.3u/0.13u | strobe inverter, minimum |
-| MT | lv PMOS 0.3u/1.5u | sets the integration current for the drawn integration nodes (about 75 fF each), so the slowest decision is 56 ns at slow_cold on the extracted cells; a stronger MT raises the step and the charge |
+| MT | lv PMOS 0.15u/2u | limits the integration current, so the pair runs near weak inversion over the whole sense window; the slowest decision is 68 ns at slow_cold on the schematic with the 39.5 fF wire loads |
 | MT2 | lv PMOS 0.5u/0.13u | opens the tail once decided, so that the tail does not rise to vdd and charge the pair's channel |
 | MDp1, MDp2, MDn1, MDn2 | lv minimum | NAND of `outp` and `outn` for MT2 |
 | M1, M2 | lv PMOS 10u/2u in 2 fingers, body to vdd | 20 um2 per side for the offset sigma; the width is held to 10 um because gate-edge tunnelling to the reset tail grows with width and droops the held voltage |
@@ -73,15 +73,15 @@ Kit mismatch gives 2.2 mV um for the lv PMOS threshold and 3.9 mV um for the lv 
 
 The trim DAC loads the integration nodes. A unit is an lv NMOS whose source and drain are tied to an integration node. With its gate at vdd its channel is inverted over the whole integration (the node stays below 0.6 V), and with its gate at vss only its overlap and junction remain. Extra capacitance on a node slows its rise, which shifts the offset by about n U_T times the relative change. The level therefore rises with capacitance on `intp` and falls with capacitance on `intn`.
 
-The fine segment moves units between the two nodes. Bit i switches 2^i units on `intp` from `trim<i>` and 2^i units on `intn` from its complement, so the sum of the two loads does not depend on the code and the steps stay uniform. The unit (0.15u by 0.14u) moves the level by at most 0.37 mV per code on the schematic (fast_hot) and by 0.24 mV on the extracted cells. Code 16 sits half a step above code 15, so the fine segment runs from code 1 to code 30, 14.5 steps each side of zero.
+The fine segment moves units between the two nodes. Bit i switches 2^i units on `intp` from `trim<i>` and 2^i units on `intn` from its complement, so the sum of the two loads does not depend on the code and the steps stay uniform. The unit (0.15u by 0.16u) moves the level by at most 0.37 mV per code (fast_hot, schematic). Code 16 sits half a step above code 15, so the fine segment runs from code 1 to code 30, 14.5 steps each side of zero.
 
-The coarse segment is one large unit on each node (1.8u by 1.8u), off at every code but one. Five series PMOS on the complements of the bits pull the gate of MCp (on `intp`) to vdd at code 31, and five series PMOS on the bits pull the gate of MCn (on `intn`) to vdd at code 0. A 20 um long NMOS with its gate at vdd pulls each gate to vss otherwise. It draws about 1 uA at its end code only, and it discharges the coarse gate within about 50 ns when the code leaves 0 or 31. The levels are monotonic by construction, because the fine units are copies of one unit and the coarse units only act at the end codes.
+The coarse segment is one large unit on each node (2.2u by 1.8u), off at every code but one. Five series PMOS on the complements of the bits pull the gate of MCp (on `intp`) to vdd at code 31, and five series PMOS on the bits pull the gate of MCn (on `intn`) to vdd at code 0. A 20 um long NMOS with its gate at vdd pulls each gate to vss otherwise. It draws about 1 uA at its end code only, and it discharges the coarse gate within about 50 ns when the code leaves 0 or 31. The levels are monotonic by construction, because the fine units are copies of one unit and the coarse units only act at the end codes.
 
 | device | size | reason |
 |---|---|---|
 | MPi0 to MPi4, MNi0 to MNi4 | lv minimum | complements of the trim bits |
-| MUp0 to MUp4, MUn0 to MUn4 | lv NMOS 0.15u/0.14u units, 2^i fingers | fine units; the schematic's largest step stays below 0.4 mV at fast_hot |
-| MCp, MCn | lv NMOS 1.8u/1.8u | coarse units, 3.2 um2 so that the end codes pass 20 mV at every corner on the extracted cells |
+| MUp0 to MUp4, MUn0 to MUn4 | lv NMOS 0.15u/0.16u units, 2^i fingers | fine units; the schematic's largest step stays below 0.4 mV at fast_hot |
+| MCp, MCn | lv NMOS 2.2u/1.8u | coarse units, 4 um2 so that the end codes pass 20 mV at every corner on the extracted trim DAC |
 | MCh4 to MCh0, MCl4 to MCl0 | lv PMOS minimum | end-code detectors for codes 31 and 0 |
 | MLh, MLl | lv NMOS 0.15u/20u | pull the coarse gates to vss, about 1 uA only at the end code |
 
@@ -117,22 +117,22 @@ The last two columns run the bench at the process corner with 27 C and 1.2 V (`-
 | comparator.level_runs | 179 | 186 | 179 | 179 | 179 |
 | wall time | 167 s | 166 s | 168 s | 148 s | 164 s |
 
-The table above is of the sizing before the drawn cells (MT 0.15u/2u, MA and MB 1.5u/4u, M5 and M6 2u/0.5u, units 0.15u/0.13u, coarse units 1.5u/1.8u) with 2 fF on each integration node. With the sizes and the 39.5 fF wire loads of this note, the comparator bench on the schematics (`signoff sim signoff/didymorect.toml comparator --corner X`) gives:
+The table above is of the sizing before the drawn cells (MA and MB 1.5u/4u, M5 and M6 2u/0.5u, units 0.15u/0.13u, coarse units 1.5u/1.8u) with 2 fF on each integration node. With the sizes and the 39.5 fF wire loads of this note, the comparator bench on the schematics (`signoff sim signoff/didymorect.toml comparator --corner X`) gives:
 
 | figure | slow_cold | fast_hot |
 |---|---|---|
 | comparator.wrong_decisions (of 12) | 0 | 0 |
-| comparator.regeneration_ns (slowest) | 37.1 | 15.5 |
-| comparator.charge_fc | 131 | 262 |
+| comparator.regeneration_ns (slowest) | 67.6 | 26.2 |
+| comparator.charge_fc | 110 | 246 |
 | comparator.offset_mv (code 16) | 0.11 | 0.21 |
-| comparator.fine_step_max_mv | 0.226 | 0.370 |
-| comparator.fine_range_negative_mv | 3.20 | 5.25 |
-| comparator.fine_range_positive_mv | 3.22 | 5.33 |
-| comparator.coarse_range_negative_mv | 25.9 | 36.3 |
-| comparator.coarse_range_positive_mv | 25.9 | 36.3 |
+| comparator.fine_step_max_mv | 0.228 | 0.373 |
+| comparator.fine_range_negative_mv | 3.27 | 5.30 |
+| comparator.fine_range_positive_mv | 3.28 | 5.34 |
+| comparator.coarse_range_negative_mv | 24.7 | 35.2 |
+| comparator.coarse_range_positive_mv | 24.7 | 35.2 |
 | comparator.monotonic | 1 | 1 |
 
-The stronger tail current moves the pair further into moderate inversion at fast_hot, so the step now varies by a factor of 1.64 between slow_cold and fast_hot, and the fine range at slow_cold fell from 4.14 to 3.20 mV. The figures on both cells extracted are in `doc/notes/layout.md`.
+The integration nodes carry about twice their former capacitance, so the slowest decision at slow_cold grew from 48 to 68 ns and the fine range at slow_cold fell from 4.14 to 3.27 mV. The figures on the extracted cells are in `doc/notes/layout.md`.
 
 The table was run before the output buffer. With it, and with the latch held before each decision, the comparator bench at slow_cold and fast_hot gave the same decisions, regeneration times, offsets and levels, and a charge of 104 fC at slow_cold and 285 fC at fast_hot. The charge is lower because the +1 mV decision that it is measured on now starts with the latch already high, so the latch and the pin do not toggle.
 
@@ -165,11 +165,11 @@ Not run with this core before the CI run: the trim bench at slow_cold and fast_h
 
 ## Design notes
 
-- With both drawn cells extracted, each integration node carried about 37 fF of wiring and the fine units' diffusion strips, against 2 fF in the schematics, so at slow_cold and 0.45 V the nodes needed about 89 ns after the strobe to reach 0.3 V (36 ns on the schematic) and the +1 mV decision did not regenerate within the strobe. The latch outputs' 22 fF added only a few ns. MT was made stronger (0.3u/1.5u) and the wire estimate raised to 39.5 fF.
+- With both drawn cells extracted, each integration node carried about 37 fF of wiring and the fine units' diffusion strips, against 2 fF in the schematics, so at slow_cold and 0.45 V the nodes needed about 89 ns after the strobe to reach 0.3 V (36 ns on the schematic) and the +1 mV decision did not regenerate within the strobe. The latch outputs' 22 fF added only a few ns. The wire estimate is now 39.5 fF. A tail switch of 0.3u/1.5u brought the slowest decision on both cells extracted to 56 ns at slow_cold, but it put the pair into moderate inversion with too little headroom at 0.45 V. The trim bench (`signoff sim signoff/didymorect.toml trim --corner typical --samples 4`, schematic) then refused samples 2 and 3, whose check codes decided 1 and 1, and samples 1 and 4 moved their residuals by 0.94 and 0.55 mV between 0.05 and 0.45 V. With MT back at 0.15u/2u and every other change kept (fine units then 0.14 um long and coarse units 1.8 um wide), samples 1 to 3 trimmed to codes 11, 18 and 21 with residuals of -0.20 to +0.04 mV and at most 0.20 mV between the common modes, but the extracted comparator again misses the strobe at slow_cold and 0.45 V. A longer strobe, or less capacitance on the integration nodes, is needed.
 - A stronger MT alone did not lower the charge: at fast_hot the nodes overshoot to about 0.7 V after the trip, before `decided` opens MT2, and that overshoot inverts the gates of MA and MB and the pair's channel. Of the 549 fC per decision at fast_hot on the drawn cells as first sized, MT carried 149 fC, the precharge devices 112 fC, the strobe inverter 60 fC, and the NAND and the buffer of the falling output 81 fC each, mostly crowbar current. With MT 0.3u/0.6u, MT alone carried 244 fC of 588 fC. Halving the length of MA and MB saved about 55 fC, halving M5 and M6 about 20 fC, and long buffer pull-downs about 6 fC. Wider MA and MB (3u/4u), or latch devices from half to one and a half times their width, moved neither the regeneration nor the charge by more than a few percent.
 - Taking `decided` from `xp` and `xn`, so that the tail opens at the trip, froze the integration nodes before the difference had grown and gave a wrong decision at +1 mV.
 - NAND pull-downs (MDn1, MDn2) 0.5 um long put 0.19 mV of offset on the schematic at fast_hot, because the stack loads `outp` and `outn` differently, and three decisions at -0.3 mV came out wrong. They are minimum again.
-- The kit's model of a minimum-length unit extracted (`pre_layout=0`) changes its capacitance by about 0.6 of the schematic's (`pre_layout=1`, which moves the charge length and the overlap). The extracted trim DAC without any wiring reached only +-3.1 mV of fine range at typical against +-5.3 mV on the schematic, and +-4.5 mV with `pre_layout=1` on its devices. The unit is 0.14 um long so that the schematic's largest step stays below 0.4 mV at fast_hot, and the extracted steps are about 0.65 of the schematic's.
+- The kit's model of a minimum-length unit extracted (`pre_layout=0`) changes its capacitance by about 0.6 of the schematic's (`pre_layout=1`, which moves the charge length and the overlap). The extracted trim DAC without any wiring reached only +-3.1 mV of fine range at typical against +-5.3 mV on the schematic, and +-4.5 mV with `pre_layout=1` on its devices. The unit is 0.16 um long so that the schematic's largest step stays below 0.4 mV at fast_hot. At 0.14 um with the stronger tail the extracted steps were about 0.65 of the schematic's.
 - The decision latch first drove the `decision` port itself, through its weak pull-up (0.15u/1u). In the whole circuit the port carries the host pin's 1 pF (`benches/inc/pins.inc`), which that pull-up could not raise within the strobe, so the latch fell back to 0 when the strobe ended and every decision read as "probe better". The CI run of commit 13cedb8 showed it: search_step at typical and at fast_hot, -15 dBm, went 1 0 0 and 2 1 0 where the probe sat 15 to 18 mV below the start on the hold capacitors, and only the steps whose probe was better came out right. The comparator bench loaded the port with 20 fF and did not see it. The latch now drives an output inverter (MOp 1u, MOn 0.5u), and the comparator and trim benches load the port with the pin's 1 pF. The comparator bench starts each decision from the opposite state, so that the latch and the buffer must turn the pin both ways, except the +1 mV run at 0.25 V, which starts high so that the pin's charge, the host's load, stays out of the charge figure.
 - The operating point of `sample_hold` alone does not converge (gmin and source stepping fail), because a held node connects to nothing but its off switch. A 10 Tohm shunt on ha and hb alone was enough to make it converge, so the held nodes and not the boost nodes were the cause. With the comparator attached, the operating point of the core converged at once with no option, at typical with clk high and low and sense at 0.05 and 0.45 V, and every bench now runs without `.option rshunt`. The boost nodes have DC paths through their select logic.
 - With a 10 ns step limit the transient missed the latch regeneration and left both outputs near 0.33 V for the whole strobe. The trim bench now limits the step to 1 ns.

@@ -20,8 +20,8 @@ The channel is filled in groups from the NMOS side up, in the order each cell gi
 
 | cell | size (um) | schematic devices | drawn fingers and units | channel tracks |
 |---|---|---|---|---|
-| comparator | 54.2 x 19.2 | 35 MOS | 41 fingers and 2 dummies | 22 |
-| trim_dac | 120.6 x 14.3 | 34 MOS | 86 fingers | 16 |
+| comparator | 54.7 x 19.2 | 35 MOS | 41 fingers and 2 dummies | 22 |
+| trim_dac | 120.6 x 14.7 | 34 MOS | 86 fingers | 16 |
 | sample_hold | 151.6 x 27.1 | 14 MOS, 4 MIM | 14 fingers, 10 MIM units | 16 |
 
 The trim DAC is long because the two 20 um long pull-downs (MLh, MLl) lie in the NMOS row, and the sample and hold is long because its eight hold units and two boost capacitors sit in one row to the right of the PMOS row.
@@ -118,11 +118,11 @@ The offset is the designed half step and the levels are monotonic, but the DAC's
 
 ## Both cells sized for the drawn loads
 
-Extracted together, the two cells put about 37 fF of wiring on each integration node (15 fF in the comparator, 22.5 fF in the trim DAC), and the fine units' diffusion strips add junction capacitance that the schematic units do not have. The integration, not the latch, then set the decision time: at slow_cold and 0.45 V the nodes reached 0.3 V about 89 ns after the strobe. The comparator and the DAC were resized together (`doc/notes/core.md`): MT 0.3u/1.5u, MA and MB 1.5u/2u, M5 and M6 1u/0.5u, buffer pull-downs 0.5 um long, fine units 0.15u/0.14u and coarse units 1.8u/1.8u. The device tables in `layout/core.tcl` follow, and the channel keeps its tracks.
+Extracted together, the two cells put about 37 fF of wiring on each integration node (15 fF in the comparator, 22.5 fF in the trim DAC), and the fine units' diffusion strips add junction capacitance that the schematic units do not have. The integration, not the latch, then sets the decision time: at slow_cold and 0.45 V the nodes reached 0.3 V about 89 ns after the strobe. MA and MB (1.5u/2u), M5 and M6 (1u/0.5u) and the buffer pull-downs (0.5 um long) were resized for the charge, and the fine units (0.15u/0.16u) and coarse units (2.2u/1.8u) for the range (`doc/notes/core.md`). The device tables in `layout/core.tcl` follow, and the channel keeps its tracks.
 
-The figures below are from the comparator bench on both cells extracted at once, in a configuration that lists `comparator` and `trim_dac` with their layouts and no schematic includes, run as `signoff sim CONFIG comparator --corner X --at wire_comparator=0 --at wire_dac=0`.
+A tail switch of 0.3u/1.5u made the comparator decide in time on both cells extracted. The comparator bench on both cells extracted at once, in a configuration that lists `comparator` and `trim_dac` with their layouts and no schematic includes (`signoff sim CONFIG comparator --corner X --at wire_comparator=0 --at wire_dac=0`), with fine units of 0.14 um and coarse units of 1.8 um, gave:
 
-| figure | typical | slow_cold | fast_hot |
+| figure, MT 0.3u/1.5u | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | slowest regeneration (ns) | 34.6 | 56.3 | 25.6 |
 | charge per decision (fC) | 348 | 303 | 466 |
@@ -131,9 +131,8 @@ The figures below are from the comparator bench on both cells extracted at once,
 | coarse range, code 31 and code 0 (mV) | +30.95, -29.43 | +25.00, -23.67 | +35.38, -33.92 |
 | fine range, code 30 and code 1 (mV) | +3.59, -2.03 | +2.83, -1.41 | +4.16, -2.65 |
 | largest fine step (mV) | 0.199 | 0.150 | 0.241 |
-| monotonic | 1 | 1 | 1 |
 
-Every decision regenerates within the strobe, the slowest at 0.45 V and -1 mV. Each wrong decision is at -0.3 mV, because the extracted cells add about 0.65 mV of offset to the half step, which the trim removes. Part of it is the comparator's (0.62 mV with the DAC as schematic), where lower integration gain now refers the imbalance of xp and xn (0.86 fF) and of outp and outn (0.34 fF) to the input, and part is the DAC's, whose intp carries 0.2 fF more than intn (0.33 to 0.43 mV with the comparator as schematic). The extracted fine steps are about 0.65 of the schematic's, because the kit's model changes a short unit's capacitance less when it is extracted (`pre_layout=0`). The unit is sized for the schematic's 0.4 mV step, so the extracted fine range stays short of 4.5 mV.
+That tail broke the trim on the schematic (refused samples and up to 0.94 mV of residual change across the sense window, `doc/notes/core.md`), so MT is back at 0.15u/2u, and the extracted comparator again misses the strobe at slow_cold and 0.45 V. Each wrong decision above is at -0.3 mV, because the extracted cells add about 0.65 mV of offset to the half step, which the trim removes. Part of it is the comparator's, where xp and xn differ by 0.86 fF and outp and outn by 0.34 fF, and part is the DAC's, whose intp carries 0.2 fF more than intn. The fine steps of the extracted DAC are smaller than the schematic's, because the kit's model changes a short unit's capacitance less when it is extracted (`pre_layout=0`), and the unit is sized for the schematic's 0.4 mV step.
 
 ## Sign-off configurations
 
@@ -142,15 +141,18 @@ Each drawn cell has a configuration of kind analog, which `.ci/run` runs after `
 | configuration | bench | row | result |
 |---|---|---|---|
 | signoff/sample_hold.toml | hold, at 70 C | droop within 0.5 mV | SIGNOFF PASS |
-| signoff/comparator.toml | comparator, decisions alone (`levels = 0`, `wire_comparator = 0`) | charge at most 500 fC | SIGNOFF PASS, 460.5 fC at fast_hot |
-| signoff/trim_dac.toml | comparator, with the level table (`wire_dac = 0`) | code 31 at least 20 mV and code 0 at least 20 mV below zero | SIGNOFF PASS, 24.06 and 23.76 mV at slow_cold |
+| signoff/comparator.toml | comparator, decisions alone (`levels = 0`, `wire_comparator = 0`) | charge at most 500 fC | open: no regeneration at slow_cold and 0.45 V, 449.6 fC at fast_hot |
+| signoff/trim_dac.toml | comparator, with the level table (`wire_dac = 0`) | code 31 at least 20 mV and code 0 at least 20 mV below zero | SIGNOFF PASS, 23.02 and 22.81 mV at slow_cold |
 
 Each configuration simulates its own cell extracted and the other as a schematic, with the other cell's wire estimate on the integration nodes. The last runs (`signoff run signoff/comparator.toml` and `signoff run signoff/trim_dac.toml`) gave:
 
 | configuration | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| comparator, charge per decision | 343.3 fC | 300.5 fC | 460.5 fC |
-| trim_dac, code 31 and code 0 | +29.68, -29.26 mV | +24.06, -23.76 mV | +32.58, -32.13 mV |
+| comparator, charge per decision | 316.2 fC | no regeneration at 0.45 V, +1 mV | 449.6 fC |
+| comparator, slowest regeneration | 61.4 ns | | 44.9 ns |
+| trim_dac, code 31 and code 0 | +28.58, -28.29 mV | +23.02, -22.81 mV | +31.51, -31.17 mV |
+| trim_dac, fine range, code 30 and code 1 | +3.29, -2.91 mV | +2.52, -2.22 mV | +3.89, -3.41 mV |
+| trim_dac, largest fine step | 0.219 mV | 0.170 mV | 0.258 mV |
 
 The trim DAC's configuration also plants a layout fault, a bit line slip in the device table (`tests/faults/trim_unit_wrong_bit.patch`), which its LVS catches.
 
@@ -219,6 +221,7 @@ Magic warns once for every device whose source and drain are one net while it ex
 ## Not done yet
 
 - The core assembly: the three cells are separate, and ha, hb, intp and intn are not wired between them.
+- A comparator that decides within the strobe at slow_cold and 0.45 V on its extracted layout without a stronger tail, for example with a longer strobe or less capacitance on the integration nodes.
 - A fine segment that reaches 4.5 mV each side on the extracted cells with steps of at most 0.4 mV.
 - The specification's rows on the extracted cells, with the parallel fingers merged so that the whole circuit costs no more than with the schematics.
 - Balancing xp and xn, which are still packed with the other nets.
