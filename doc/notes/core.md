@@ -1,6 +1,6 @@
 # Sampling core
 
-The sampling core holds two samples of `sense` on 1 pF capacitors and compares them with a strobed comparator whose offset is set by a 5-bit segmented capacitive trim DAC on its integration nodes. The assembly is `spice/core.spice`. It instances `sample_hold`, `comparator` and `trim_dac` and adds estimated wire loads (kit `cparasitic`, 15 fF on each hold node and 39.5 fF on each integration node). The integration load is what the drawn cells extract (15 fF in the comparator and 22.5 fF in the trim DAC, `doc/notes/layout.md`) plus 2 fF for the connection between them.
+The sampling core holds two samples of `sense` on 1 pF capacitors and compares them with a strobed comparator whose offset is set by a 5-bit segmented capacitive trim DAC on its integration nodes. The assembly is `spice/core.spice`. It instances `sample_hold`, `comparator` and `trim_dac` and adds the routes between them (kit `cparasitic`, 5 fF on each hold node and 2 fF on each integration node). The three cells themselves run from their extracted layouts (`doc/notes/layout.md`), which put about 53 fF of wiring on each hold node and about 38 fF on each integration node.
 
 | core port | direction | function |
 |---|---|---|
@@ -50,7 +50,7 @@ The input pair stays saturated until the latch trips at every common mode from 0
 | device | size | reason |
 |---|---|---|
 | MPs, MNs | lv PMOS 0.5u/0.13u, lv NMOS 0.3u/0.13u | strobe inverter, minimum |
-| MT | lv PMOS 0.15u/2u | limits the integration current, so the pair runs near weak inversion over the whole sense window; the slowest decision is 68 ns at slow_cold on the schematic with the 39.5 fF wire loads |
+| MT | lv PMOS 0.3u/1.5u | sets the integration current for the drawn integration nodes (about 75 fF each with both cells extracted), so the slowest decision is 58 ns at slow_cold on the extracted cells. At 0.15u/2u the extracted comparator did not decide +1 mV at 0.45 V within the 100 ns strobe at slow_cold, nor within the trim bench's strobe at typical |
 | MT2 | lv PMOS 0.5u/0.13u | opens the tail once decided, so that the tail does not rise to vdd and charge the pair's channel |
 | MDp1, MDp2, MDn1, MDn2 | lv minimum | NAND of `outp` and `outn` for MT2 |
 | M1, M2 | lv PMOS 10u/2u in 2 fingers, body to vdd | 20 um2 per side for the offset sigma; the width is held to 10 um because gate-edge tunnelling to the reset tail grows with width and droops the held voltage |
@@ -117,24 +117,22 @@ The last two columns run the bench at the process corner with 27 C and 1.2 V (`-
 | comparator.level_runs | 179 | 186 | 179 | 179 | 179 |
 | wall time | 167 s | 166 s | 168 s | 148 s | 164 s |
 
-The table above is of the sizing before the drawn cells (MA and MB 1.5u/4u, M5 and M6 2u/0.5u, units 0.15u/0.13u, coarse units 1.5u/1.8u) with 2 fF on each integration node. With the sizes and the 39.5 fF wire loads of this note, the comparator bench on the schematics (`signoff sim signoff/didymorect.toml comparator --corner X`) gives:
+The table above is of the sizing before the drawn cells (MT 0.15u/2u, MA and MB 1.5u/4u, M5 and M6 2u/0.5u, units 0.15u/0.13u, coarse units 1.5u/1.8u) with 2 fF on each integration node. With the sizes of this note and both cells extracted (`signoff sim signoff/didymorect.toml comparator --corner X`, merged netlists of commit 663217b with MT at 0.3u/1.5u and xp and xn on shielded tracks), the comparator bench gives:
 
-| figure | slow_cold | fast_hot |
-|---|---|---|
-| comparator.wrong_decisions (of 12) | 0 | 0 |
-| comparator.regeneration_ns (slowest) | 67.6 | 26.2 |
-| comparator.charge_fc | 110 | 246 |
-| comparator.offset_mv (code 16) | 0.11 | 0.21 |
-| comparator.fine_step_max_mv | 0.228 | 0.373 |
-| comparator.fine_range_negative_mv | 3.27 | 5.30 |
-| comparator.fine_range_positive_mv | 3.28 | 5.34 |
-| comparator.coarse_range_negative_mv | 24.7 | 35.2 |
-| comparator.coarse_range_positive_mv | 24.7 | 35.2 |
-| comparator.monotonic | 1 | 1 |
+| figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| comparator.wrong_decisions (of 12) | 0 | 0 | 0 |
+| comparator.regeneration_ns (slowest) | 35.0 | 57.7 | 25.9 |
+| comparator.charge_fc | 366 | 320 | 487 |
+| comparator.offset_mv (code 16) | 0.012 | 0.037 | 0.037 |
+| comparator.fine_step_max_mv | 0.270 | 0.207 | 0.326 |
+| comparator.fine_range_negative_mv | 3.91 | 2.95 | 4.71 |
+| comparator.fine_range_positive_mv | 3.74 | 2.86 | 4.53 |
+| comparator.coarse_range_negative_mv | 34.9 | 28.1 | 40.1 |
+| comparator.coarse_range_positive_mv | 34.8 | 28.1 | 40.0 |
+| comparator.monotonic | 1 | 1 | 1 |
 
-The integration nodes carry about twice their former capacitance, so the slowest decision at slow_cold grew from 48 to 68 ns and the fine range at slow_cold fell from 4.14 to 3.27 mV. The figures on the extracted cells are in `doc/notes/layout.md`.
-
-The table was run before the output buffer. With it, and with the latch held before each decision, the comparator bench at slow_cold and fast_hot gave the same decisions, regeneration times, offsets and levels, and a charge of 104 fC at slow_cold and 285 fC at fast_hot. The charge is lower because the +1 mV decision that it is measured on now starts with the latch already high, so the latch and the pin do not toggle.
+The integration nodes carry about twice their former capacitance, so the slowest decision at slow_cold grew from 48 to 58 ns, and the fine range at slow_cold is 2.86 mV against the plan's 4.5 mV (`trim_fine_range` in `signoff/pending`).
 
 The offset at code 16 is half a fine step by design. The decisions at plus and minus 0.3 mV still come out right, but a larger step would turn them. The charge per decision stays below the 500 fC that 50 nA at 100 kHz allows, and 189 fC at typical is 19 nA.
 
@@ -165,7 +163,7 @@ Not run with this core before the CI run: the trim bench at slow_cold and fast_h
 
 ## Design notes
 
-- With both drawn cells extracted, each integration node carried about 37 fF of wiring and the fine units' diffusion strips, against 2 fF in the schematics, so at slow_cold and 0.45 V the nodes needed about 89 ns after the strobe to reach 0.3 V (36 ns on the schematic) and the +1 mV decision did not regenerate within the strobe. The latch outputs' 22 fF added only a few ns. The wire estimate is now 39.5 fF. A tail switch of 0.3u/1.5u brought the slowest decision on both cells extracted to 56 ns at slow_cold, but it put the pair into moderate inversion with too little headroom at 0.45 V. The trim bench (`signoff sim signoff/didymorect.toml trim --corner typical --samples 4`, schematic) then refused samples 2 and 3, whose check codes decided 1 and 1, and samples 1 and 4 moved their residuals by 0.94 and 0.55 mV between 0.05 and 0.45 V. With MT back at 0.15u/2u and every other change kept (fine units then 0.14 um long and coarse units 1.8 um wide), samples 1 to 3 trimmed to codes 11, 18 and 21 with residuals of -0.20 to +0.04 mV and at most 0.20 mV between the common modes, but the extracted comparator again misses the strobe at slow_cold and 0.45 V. A longer strobe, or less capacitance on the integration nodes, is needed.
+- With both drawn cells extracted, each integration node carried about 37 fF of wiring and the fine units' diffusion strips, against 2 fF in the schematics, so at slow_cold and 0.45 V the nodes needed about 89 ns after the strobe to reach 0.3 V (36 ns on the schematic) and the +1 mV decision did not regenerate within the strobe. The latch outputs' 22 fF added only a few ns. A tail switch of 0.3u/1.5u brought the slowest decision to 56 ns. On the schematics with 39.5 fF estimated on each integration node, the trim bench (typical, 4 samples) then refused two samples and moved the residuals of the others by up to 0.94 mV across the window, and MT went back to 0.15u/2u. On the extracted cells (merged netlists) that smaller tail did not decide within the strobe at slow_cold and 0.45 V in the comparator bench, nor at typical in the trim bench, and its untrimmed offsets came out at 5 to 6 mV. The extracted comparator with MT at 0.3u/1.5u decided every case, but with 0.43 to 0.55 mV of offset at code 16, so two or three of the +-0.3 mV decisions came out wrong at every corner, and the trim bench (typical, 3 samples) moved the residuals by up to 0.52 mV across the window. The extraction showed why: xp and xn shared the packed channel tracks, where xp ran beside `tail` (2.2 fF) and xn beside `decided` (2.5 fF). With xp and xn on their own tracks between vss shields (9.9 and 10.7 fF became 12.4 and 12.5 fF), the offset at code 16 is 0.01 to 0.04 mV, every decision is right, and three samples at typical trimmed to within 0.19 mV with at most 0.31 mV across the window.
 - A stronger MT alone did not lower the charge: at fast_hot the nodes overshoot to about 0.7 V after the trip, before `decided` opens MT2, and that overshoot inverts the gates of MA and MB and the pair's channel. Of the 549 fC per decision at fast_hot on the drawn cells as first sized, MT carried 149 fC, the precharge devices 112 fC, the strobe inverter 60 fC, and the NAND and the buffer of the falling output 81 fC each, mostly crowbar current. With MT 0.3u/0.6u, MT alone carried 244 fC of 588 fC. Halving the length of MA and MB saved about 55 fC, halving M5 and M6 about 20 fC, and long buffer pull-downs about 6 fC. Wider MA and MB (3u/4u), or latch devices from half to one and a half times their width, moved neither the regeneration nor the charge by more than a few percent.
 - Taking `decided` from `xp` and `xn`, so that the tail opens at the trip, froze the integration nodes before the difference had grown and gave a wrong decision at +1 mV.
 - NAND pull-downs (MDn1, MDn2) 0.5 um long put 0.19 mV of offset on the schematic at fast_hot, because the stack loads `outp` and `outn` differently, and three decisions at -0.3 mV came out wrong. They are minimum again.
