@@ -45,8 +45,8 @@ C {lab_pin.sym} -500 -470 0 0 {name=l16 lab=outp}
 C {lab_pin.sym} -500 -390 0 0 {name=l17 lab=outn}
 C {lab_wire.sym} -340 -500 0 0 {name=l18 lab=decided}
 T {tail} -60 -650 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=MT l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {integration current for the drawn nodes: decides within 60 ns at slow_cold} -10 -522 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=MT l=1.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {integration current for the drawn nodes: decides within 45 ns at slow_cold} -10 -522 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -470 0 0 {name=MT2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {opens once decided: saves the tail charge} -10 -432 0 0 0.16 0.16 {}
 C {lab_pin.sym} 20 -590 0 1 {name=l19 lab=vdd}

@@ -400,7 +400,7 @@ cell comparator {vdd vss inp inn strobe decision intp intn} {
         {M3,M4        1    0.3  outp outn vdd outp outn}
         {MDp1,MDp2    0.15 0.13 decided outp vdd outn decided}
         {MBpp,MBnp    0.15 0.13 net3 outp vdd outn net4}
-        {MT           0.3  1.5  vdd enable_n net2}
+        {MT           0.5  1.5  vdd enable_n net2}
         {MT2          0.5  0.13 net2 decided tail}
         {M1,M2        2.5  2    [centroid tail inp intp inn intn tail]}
         {MQp,MHp      0.15 1    latched held_n vdd latched held_n}

@@ -246,13 +246,16 @@ class Bench:
         """Decisions with both hold capacitors tracking sense together, as in trim_test."""
         self.code(code)
         self.set(vboth_early=self.supply, vboth_late=self.supply, vphase_level=0, rforce=1e12, vclk="low")
-        time = self.session.transient(0.25 + PERIOD * count)
+        # Skip the first strobe. The operating point can leave a hold switch off until a falling clock edge
+        # boosts its gate, and on the extracted core one sample held 35 mV between the capacitors until then.
+        time = self.session.transient(0.25 + PERIOD * (count + 1))
 
         # check that trim mode puts sense inside its range
         sense = self.session.sample(time, "sense", 0.2)
         if not 0.05 <= sense <= 0.45:
             raise TrimError(f"sense sits at {sense:.3f} V in trim mode, outside 0.05 to 0.45 V")
-        return [self.read(time, 0.7 + PERIOD * strobe, f"decision {strobe + 1} at code {code}") for strobe in range(count)]
+        return [self.read(time, 0.7 + PERIOD * (strobe + 1), f"decision {strobe + 1} at code {code}")
+                for strobe in range(count)]
 
     def compare(self, difference):
         """Both capacitors take the first level, then hb alone takes the second, and the comparator decides."""

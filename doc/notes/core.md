@@ -50,7 +50,7 @@ The input pair stays saturated until the latch trips at every common mode from 0
 | device | size | reason |
 |---|---|---|
 | MPs, MNs | lv PMOS 0.5u/0.13u, lv NMOS 0.3u/0.13u | strobe inverter, minimum |
-| MT | lv PMOS 0.3u/1.5u | sets the integration current for the drawn integration nodes (about 75 fF each with both cells extracted), so the slowest decision is 58 ns at slow_cold on the extracted cells. At 0.15u/2u the extracted comparator did not decide +1 mV at 0.45 V within the 100 ns strobe at slow_cold, nor within the trim bench's strobe at typical |
+| MT | lv PMOS 0.5u/1.5u | sets the integration current for the drawn integration nodes (about 75 fF each with both cells extracted), so the slowest decision is 44 ns at slow_cold on the extracted cells. The trim bench's 2 MHz clock gives a strobe of only about 54 ns at slow_cold, against 100 ns at the search clock, and 0.3u to 0.45u left samples undecided or far off at 0.45 V there. 0.5u puts the charge at fast_hot at the row's 500 fC |
 | MT2 | lv PMOS 0.5u/0.13u | opens the tail once decided, so that the tail does not rise to vdd and charge the pair's channel |
 | MDp1, MDp2, MDn1, MDn2 | lv minimum | NAND of `outp` and `outn` for MT2 |
 | M1, M2 | lv PMOS 10u/2u in 2 fingers, body to vdd | 20 um2 per side for the offset sigma; the width is held to 10 um because gate-edge tunnelling to the reset tail grows with width and droops the held voltage |
@@ -117,22 +117,22 @@ The last two columns run the bench at the process corner with 27 C and 1.2 V (`-
 | comparator.level_runs | 179 | 186 | 179 | 179 | 179 |
 | wall time | 167 s | 166 s | 168 s | 148 s | 164 s |
 
-The table above is of the sizing before the drawn cells (MT 0.15u/2u, MA and MB 1.5u/4u, M5 and M6 2u/0.5u, units 0.15u/0.13u, coarse units 1.5u/1.8u) with 2 fF on each integration node. With the sizes of this note and both cells extracted (`signoff sim signoff/didymorect.toml comparator --corner X`, merged netlists of commit 663217b with MT at 0.3u/1.5u and xp and xn on shielded tracks), the comparator bench gives:
+The table above is of the sizing before the drawn cells (MT 0.15u/2u, MA and MB 1.5u/4u, M5 and M6 2u/0.5u, units 0.15u/0.13u, coarse units 1.5u/1.8u) with 2 fF on each integration node. With the sizes of this note and both cells extracted (`signoff sim signoff/didymorect.toml comparator --corner X`, merged netlists, MT at 0.5u/1.5u and xp and xn on shielded tracks), the comparator bench gives:
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | comparator.wrong_decisions (of 12) | 0 | 0 | 0 |
-| comparator.regeneration_ns (slowest) | 35.0 | 57.7 | 25.9 |
-| comparator.charge_fc | 366 | 320 | 487 |
-| comparator.offset_mv (code 16) | 0.012 | 0.037 | 0.037 |
-| comparator.fine_step_max_mv | 0.270 | 0.207 | 0.326 |
-| comparator.fine_range_negative_mv | 3.91 | 2.95 | 4.71 |
-| comparator.fine_range_positive_mv | 3.74 | 2.86 | 4.53 |
-| comparator.coarse_range_negative_mv | 34.9 | 28.1 | 40.1 |
-| comparator.coarse_range_positive_mv | 34.8 | 28.1 | 40.0 |
+| comparator.regeneration_ns (slowest) | 26.9 | 44.0 | 20.1 |
+| comparator.charge_fc | 391 | 346 | 509 |
+| comparator.offset_mv (code 16) | 0.037 | 0.037 | 0.061 |
+| comparator.fine_step_max_mv | 0.302 | 0.228 | 0.363 |
+| comparator.fine_range_negative_mv | 4.35 | 3.26 | 5.27 |
+| comparator.fine_range_positive_mv | 4.18 | 3.17 | 5.10 |
+| comparator.coarse_range_negative_mv | 38.2 | 30.8 | 44.0 |
+| comparator.coarse_range_positive_mv | 38.1 | 30.8 | 43.8 |
 | comparator.monotonic | 1 | 1 | 1 |
 
-The integration nodes carry about twice their former capacitance, so the slowest decision at slow_cold grew from 48 to 58 ns, and the fine range at slow_cold is 2.86 mV against the plan's 4.5 mV (`trim_fine_range` in `signoff/pending`).
+The comparator's own configuration (`signoff run signoff/comparator.toml`, Magic's finger netlist of the comparator, the trim DAC as a schematic with its 22.5 fF of wiring) gives 343, 386 and 500.4 fC at slow_cold, typical and fast_hot, 0.4 fC over its row (`comparator:spec:charge` in `signoff/pending`). The fine range at slow_cold is 3.17 mV against the plan's 4.5 mV (`trim_fine_range`).
 
 The offset at code 16 is half a fine step by design. The decisions at plus and minus 0.3 mV still come out right, but a larger step would turn them. The charge per decision stays below the 500 fC that 50 nA at 100 kHz allows, and 189 fC at typical is 19 nA.
 
@@ -163,7 +163,7 @@ Not run with this core before the CI run: the trim bench at slow_cold and fast_h
 
 ## Design notes
 
-- With both drawn cells extracted, each integration node carried about 37 fF of wiring and the fine units' diffusion strips, against 2 fF in the schematics, so at slow_cold and 0.45 V the nodes needed about 89 ns after the strobe to reach 0.3 V (36 ns on the schematic) and the +1 mV decision did not regenerate within the strobe. The latch outputs' 22 fF added only a few ns. A tail switch of 0.3u/1.5u brought the slowest decision to 56 ns. On the schematics with 39.5 fF estimated on each integration node, the trim bench (typical, 4 samples) then refused two samples and moved the residuals of the others by up to 0.94 mV across the window, and MT went back to 0.15u/2u. On the extracted cells (merged netlists) that smaller tail did not decide within the strobe at slow_cold and 0.45 V in the comparator bench, nor at typical in the trim bench, and its untrimmed offsets came out at 5 to 6 mV. The extracted comparator with MT at 0.3u/1.5u decided every case, but with 0.43 to 0.55 mV of offset at code 16, so two or three of the +-0.3 mV decisions came out wrong at every corner, and the trim bench (typical, 3 samples) moved the residuals by up to 0.52 mV across the window. The extraction showed why: xp and xn shared the packed channel tracks, where xp ran beside `tail` (2.2 fF) and xn beside `decided` (2.5 fF). With xp and xn on their own tracks between vss shields (9.9 and 10.7 fF became 12.4 and 12.5 fF), the offset at code 16 is 0.01 to 0.04 mV, every decision is right, and three samples at typical trimmed to within 0.19 mV with at most 0.31 mV across the window.
+- With both drawn cells extracted, each integration node carried about 37 fF of wiring and the fine units' diffusion strips, against 2 fF in the schematics, so at slow_cold and 0.45 V the nodes needed about 89 ns after the strobe to reach 0.3 V (36 ns on the schematic) and the +1 mV decision did not regenerate within the strobe. The latch outputs' 22 fF added only a few ns. A tail switch of 0.3u/1.5u brought the slowest decision to 56 ns. On the schematics with 39.5 fF estimated on each integration node, the trim bench (typical, 4 samples) then refused two samples and moved the residuals of the others by up to 0.94 mV across the window, and MT went back to 0.15u/2u. On the extracted cells (merged netlists) that smaller tail did not decide within the strobe at slow_cold and 0.45 V in the comparator bench, nor at typical in the trim bench, and its untrimmed offsets came out at 5 to 6 mV. The extracted comparator with MT at 0.3u/1.5u decided every case, but with 0.43 to 0.55 mV of offset at code 16, so two or three of the +-0.3 mV decisions came out wrong at every corner, and the trim bench (typical, 3 samples) moved the residuals by up to 0.52 mV across the window. The extraction showed why: xp and xn shared the packed channel tracks, where xp ran beside `tail` (2.2 fF) and xn beside `decided` (2.5 fF). With xp and xn on their own tracks between vss shields (9.9 and 10.7 fF became 12.4 and 12.5 fF), the offset at code 16 is 0.01 to 0.04 mV, every decision is right, and three samples at typical trimmed to within 0.19 mV with at most 0.31 mV across the window. In the trim bench, whose 2 MHz clock gives the timing cell a strobe of only about 54 ns at slow_cold (100 ns at the 100 kHz search clock), that comparator left a sample undecided at 0.45 V at slow_cold. Four slow_cold samples of the trim bench per tail width: 0.4u left one undecided, 0.45u gave one a residual of 3.77 mV at 0.45 V, and 0.5u trimmed all four (residuals at most 0.99 mV). 0.5u was kept, at 500.4 fC per decision at fast_hot in the comparator's configuration.
 - A stronger MT alone did not lower the charge: at fast_hot the nodes overshoot to about 0.7 V after the trip, before `decided` opens MT2, and that overshoot inverts the gates of MA and MB and the pair's channel. Of the 549 fC per decision at fast_hot on the drawn cells as first sized, MT carried 149 fC, the precharge devices 112 fC, the strobe inverter 60 fC, and the NAND and the buffer of the falling output 81 fC each, mostly crowbar current. With MT 0.3u/0.6u, MT alone carried 244 fC of 588 fC. Halving the length of MA and MB saved about 55 fC, halving M5 and M6 about 20 fC, and long buffer pull-downs about 6 fC. Wider MA and MB (3u/4u), or latch devices from half to one and a half times their width, moved neither the regeneration nor the charge by more than a few percent.
 - Taking `decided` from `xp` and `xn`, so that the tail opens at the trip, froze the integration nodes before the difference had grown and gave a wrong decision at +1 mV.
 - NAND pull-downs (MDn1, MDn2) 0.5 um long put 0.19 mV of offset on the schematic at fast_hot, because the stack loads `outp` and `outn` differently, and three decisions at -0.3 mV came out wrong. They are minimum again.

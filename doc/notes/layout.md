@@ -132,7 +132,7 @@ A tail switch of 0.3u/1.5u made the comparator decide in time on both cells extr
 | fine range, code 30 and code 1 (mV) | +3.59, -2.03 | +2.83, -1.41 | +4.16, -2.65 |
 | largest fine step (mV) | 0.199 | 0.150 | 0.241 |
 
-That tail broke the trim on the schematic (refused samples and up to 0.94 mV of residual change across the sense window, `doc/notes/core.md`), so MT is back at 0.15u/2u, and the extracted comparator again misses the strobe at slow_cold and 0.45 V. Each wrong decision above is at -0.3 mV, because the extracted cells add about 0.65 mV of offset to the half step, which the trim removes. Part of it is the comparator's, where xp and xn differ by 0.86 fF and outp and outn by 0.34 fF, and part is the DAC's, whose intp carries 0.2 fF more than intn. The fine steps of the extracted DAC are smaller than the schematic's, because the kit's model changes a short unit's capacitance less when it is extracted (`pre_layout=0`), and the unit is sized for the schematic's 0.4 mV step.
+Each wrong decision above is at -0.3 mV, from an offset of about 0.8 mV at code 16 that the layout adds. The extraction showed its cause: xp and xn shared the packed channel tracks, where xp ran beside `tail` (2.2 fF) and xn beside `decided` (2.5 fF), both of which move during a decision. On their own tracks between vss shields, xp and xn carry 12.4 and 12.5 fF with no coupling to either net, and the offset at code 16 fell to 0.04 mV. The trim bench then showed that its 2 MHz clock gives the timing cell a strobe of only about 54 ns at slow_cold, in which this tail left a sample undecided at 0.45 V, so MT is now 0.5u/1.5u (`doc/notes/core.md` has the comparator bench's figures with it, and the tail widths tried).
 
 ## Sign-off configurations
 

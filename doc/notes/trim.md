@@ -37,7 +37,7 @@ Run the tests from the project root with `python3 -m pytest tests`.
 `trim/bench.py` is the command of the `trim` bench. It runs once per corner and mismatch sample in one libngspice session, so that the mismatch draw is the same for the trim and for the measurement. The deck holds the core, the bias cell (enabled), the timing cell and the sensor in trim mode (trim and bypass high), with a 2 MHz clock so that a run stays short.
 
 1. The supply parameter is set to 1.2 V, the circuit is reset and the temperature is set to 27 C.
-2. The procedure runs with `both` high, so that both hold capacitors track `sense` together, and reads one strobe per code. The procedure keeps its majority of several strobes for a tester, where it guards against noise, which a transient run does not have.
+2. The procedure runs with `both` high, so that both hold capacitors track `sense` together, and reads one strobe per code, the second after each operating point. The operating point can leave a hold switch off until a falling clock edge boosts its gate: on the extracted core, sample 3 at the slow process held 35 mV between the capacitors through the first strobe, so codes 0 and 31 both decided 1 and the procedure refused the sample. The procedure keeps its majority of several strobes for a tester, where it guards against noise, which a transient run does not have.
 3. The corner's supply and temperature are restored.
 4. The offset is found by bisection on a tester force of 1 kohm on `sense`. Both capacitors first take `cm + d/2`, then hb alone takes `cm - d/2` half a period later, and the comparator decides. The offset is taken from the held difference `ha - hb` read just before the strobe at the two bracketing decisions.
 
