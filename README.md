@@ -87,7 +87,9 @@ They are the logic's sequence and reset benches in Icarus, a short deck in which
 
 All three pass DRC and LVS. The two drawn cells put about 37 fF of wiring on each integration node, which slowed the integration and divided the trim steps, so the comparator's latch devices and the DAC's units were resized for the drawn loads and the schematics now carry 39.5 fF on each integration node. The extracted comparator draws at most 450 fC a decision but still misses the strobe at slow_cold and 0.45 V. A tail switch strong enough to meet it broke the trim on the schematic, so a longer strobe or less integration capacitance is needed (`doc/notes/layout.md`). The trim DAC's configuration also plants a layout fault (a bit line slip in its device table), which LVS catches. `make layout` runs the project's own DRC and LVS scripts and writes snapshots, outside CI.
 
-![comparator layout](doc/figures/comparator_layout.png)
+![drawn core cells: comparator, trim DAC, sample and hold](doc/figures/core_layout.png)
+
+The picture is written by `make doc/figures/core_layout.png` (`layout/snapshot.py` in KLayout) from the drawn cells.
 
 The whole circuit holds 210 MOS instances: 60 in the rectifier, 8 in the clamp, 8 in the bias, 19 in the sensor, 16 in the timing cell, 83 in the sampling core and 16 in the kit inverters that drive the logic's outputs.
 
