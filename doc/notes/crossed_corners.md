@@ -52,6 +52,19 @@ Every bench was run at every crossing by `make crossed` with the cells of commit
 | trim fine range, smaller side | 5.08 mV | 5.05 mV | **4.18 mV** | 5.58 mV | 4.5 mV |
 | trim coarse range, smaller side | 36.5 mV | 35.4 mV | 30.9 mV | 38.5 mV | 20 mV |
 
+`make crossed` was run again with the cells of commit 29ba146, in which the comparator, the trim DAC and the sample and hold run from their extracted layouts with merged fingers (2 minutes 56 s of wall time and 19 minutes of CPU, alone). Every row is met again, and the bias, timing, logic clock, sensor loop, rect_mux and clamp figures are those of the table. The figures that the drawn cells change:
+
+| figure | slow_cold_high | fast_hot_low | slow_passives_fast | fast_passives_slow | limit |
+|---|---|---|---|---|---|
+| hold droop over 20 us at 70 C | 0.214 mV | 0.092 mV | 0.221 mV | 0.089 mV | 0.5 mV (row) |
+| tracking capacitor error, worst of six | -0.12 mV | -0.36 mV | 0.04 mV | **-2.56 mV** | 0.5 mV |
+| comparator wrong decisions, levels monotonic | 0, yes | 0, yes | 0, yes | 0, yes | 0, yes |
+| trim fine step, largest | 0.304 mV | 0.302 mV | 0.228 mV | 0.363 mV | 0.4 mV |
+| trim fine range, smaller side | **4.23 mV** | **4.18 mV** | **3.18 mV** | 5.07 mV | 4.5 mV |
+| trim coarse range, smaller side | 39.0 mV | 37.3 mV | 30.9 mV | 43.6 mV | 20 mV |
+
+At fast_passives_slow the tracking capacitor now also ends 0.60 to 1.61 mV low from vss. The fine range is below the plan at three crossings, as at slow_cold and typical (`trim_fine_range`).
+
 What failed:
 
 - **Tracking capacitor at fast_passives_slow** (ff, wcs, 70 C, 1.32 V). From 0.4 V above, every current ends about 2 mV low, and from vss 0.48 to 1.38 mV low. A run at 2 uA with a 14 us window (private deck from the settle bench, schematic) shows why. The slew boost fires late, about 1 to 1.5 us after the edge, because pull_up_copy starts at the high supply and the boost's trip current (a fifth of a bias unit) is low with the slow resistors. The boost then carries sense 20 mV below its operating point at 3 us, and the loop pulls it back up with a time constant of about 1.1 us: -7.3 mV at 4 us, -1.94 mV at 5.5 us (the end of the window), -0.24 mV at 8 us and -0.02 mV at 11 us. This is the same overshoot that the mismatch runs showed (`sensor_settle_mismatch`), and it needs the boost to turn off before sense reaches its operating point. It is listed in `signoff/pending`.
