@@ -138,21 +138,21 @@ Each wrong decision above is at -0.3 mV, from an offset of about 0.8 mV at code 
 
 Each drawn cell has a configuration of kind analog, which `.ci/run` runs after `make all` has drawn the cells: DRC in the kit's KLayout deck, LVS, extraction (capacitance with coupling) and one row on the cell alone, simulated on its extracted netlist at typical, slow_cold and fast_hot. The other core cells that a bench needs come in as schematics through `[spice] include`.
 
-| configuration | bench | row | result |
+| configuration | bench | row | result (CI run of commit da676d9) |
 |---|---|---|---|
-| signoff/sample_hold.toml | hold, at 70 C | droop within 0.5 mV | SIGNOFF PASS |
-| signoff/comparator.toml | comparator, decisions alone (`levels = 0`, `wire_comparator = 0`) | charge at most 500 fC | open: no regeneration at slow_cold and 0.45 V, 449.6 fC at fast_hot |
-| signoff/trim_dac.toml | comparator, with the level table (`wire_dac = 0`) | code 31 at least 20 mV and code 0 at least 20 mV below zero | SIGNOFF PASS, 23.02 and 22.81 mV at slow_cold |
+| signoff/sample_hold.toml | hold, at 70 C | droop within 0.5 mV | SIGNOFF PASS, -0.121 mV at fast_hot |
+| signoff/comparator.toml | comparator, decisions alone (`levels = 0`, `wire_dac = 22.5e-15`) | charge at most 500 fC | open: 500.4 fC at fast_hot |
+| signoff/trim_dac.toml | comparator, with the level table (`wire_comparator = 15e-15`) | code 31 at least 20 mV and code 0 at least 20 mV below zero | SIGNOFF PASS, +30.36 and -29.99 mV at slow_cold |
 
-Each configuration simulates its own cell extracted and the other as a schematic, with the other cell's wire estimate on the integration nodes. The last runs (`signoff run signoff/comparator.toml` and `signoff run signoff/trim_dac.toml`) gave:
+Each configuration simulates its own cell extracted and the other as a schematic, with the other cell's drawn wiring as a wire estimate on the integration nodes. The CI run of commit da676d9 gave:
 
 | configuration | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| comparator, charge per decision | 316.2 fC | no regeneration at 0.45 V, +1 mV | 449.6 fC |
-| comparator, slowest regeneration | 61.4 ns | | 44.9 ns |
-| trim_dac, code 31 and code 0 | +28.58, -28.29 mV | +23.02, -22.81 mV | +31.51, -31.17 mV |
-| trim_dac, fine range, code 30 and code 1 | +3.29, -2.91 mV | +2.52, -2.22 mV | +3.89, -3.41 mV |
-| trim_dac, largest fine step | 0.219 mV | 0.170 mV | 0.258 mV |
+| comparator, charge per decision | 385.9 fC | 343.0 fC | 500.4 fC |
+| comparator, slowest regeneration | 26.3 ns | 43.2 ns | 19.7 ns |
+| trim_dac, code 31 and code 0 | +36.92, -36.46 mV | +30.36, -29.99 mV | +39.79, -39.47 mV |
+| trim_dac, fine range, code 30 and code 1 | +4.60, -3.96 mV | +3.49, -3.03 mV | +5.49, -4.64 mV |
+| trim_dac, largest fine step | 0.302 mV | 0.231 mV | 0.358 mV |
 
 The trim DAC's configuration also plants a layout fault, a bit line slip in the device table (`tests/faults/trim_unit_wrong_bit.patch`), which its LVS catches.
 
