@@ -114,7 +114,7 @@ The CI machine ran commit a61615a in 6122 s, under its limit of 7200 s and about
 
 A clean-clone CI run of commit 9cc56aa, alone on this machine, took 4780 s and 527 minutes of CPU. Its whole search started at `nice -n -5` and ended after 73 minutes, against 90.6 in the run of 62ae169. In the run of 285e30d, ps showed it at 58 minutes of CPU after 60 minutes, so it held a core of its own while about forty runs started beside it. The step runs ended after 40 to 42 minutes, the trim samples after 64, `make test` after 12, and the drawn cells' three configurations, new in this run, after 14. The faults took 362 s after the rows. The run of commit 285e30d before it was the same apart from one bench time-out and took 4743 s: its sensitivity bench started beside some forty other runs, had not finished its first corner after the 8 minutes then allowed, and took 10.4 minutes in the run of 9cc56aa, where it is allowed 20.
 
-The whole search alone takes 70 to 75 minutes on this machine, so a run within 75 minutes would need a cheaper whole circuit, not a better packing of the other runs.
+On that machine the whole search alone takes 70 to 75 minutes, so a run within 75 minutes there would need a cheaper whole circuit, not a better packing of the other runs.
 
 ### Extracted core
 
