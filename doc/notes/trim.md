@@ -41,6 +41,8 @@ Run the tests from the project root with `python3 -m pytest tests`.
 3. The corner's supply and temperature are restored.
 4. The offset is found by bisection on a tester force of 1 kohm on `sense`. Both capacitors first take `cm + d/2`, then hb alone takes `cm - d/2` half a period later, and the comparator decides. The offset is taken from the held difference `ha - hb` read just before the strobe at the two bracketing decisions.
 
+The bench's 2 MHz clock makes the timing cell's strobe shorter than in the product. In the trim deck at slow_cold, with or without mismatch, the strobe after the 0.75 us edge lasts 53 to 58 ns, against 100 ns in the timing bench at the 100 kHz search clock, because pbias sits at 0.677 V there against 0.693 V and the starving mirrors charge the strobe ramp about 1.7 times faster (5.7 against 3.2 mV/ns). The clock edges reaching pbias through the mirrors' gates, which do not recover within the bench's 0.5 us period, are the likely cause. No run has separated that. The comparator must therefore decide within about 54 ns at slow_cold in this bench, which is what set its tail width (`doc/notes/core.md`).
+
 | figure | meaning |
 |---|---|
 | trim.residual_mv | offset at the trimmed code, the larger magnitude of the 0.05 and 0.45 V common modes, sign kept |
