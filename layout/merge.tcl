@@ -7,6 +7,8 @@
 # of a shared diffusion to one finger and zero to the others, so the merged device takes
 # the sum divided by m, which keeps the node's junction once. A zero stays zero, because
 # the kit's model then computes the junction itself, as it does for each such finger.
+# The capacitors are sorted by their nets, so that every build gives the same netlist and
+# the same rounding in the simulator.
 # Every device gets pre_layout=0, because the wiring's fringe and overlap capacitance
 # that the kit's model adds to a schematic device is in the extracted netlist.
 
@@ -42,8 +44,23 @@ proc merge::netlist {text} {
     set output {}
     set groups [dict create]
     set order {}
+    set capacitors {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
+
+        # collect the coupling capacitors, whose order Magic changes from run to run
+        if {[string match {[Cc]*} [lindex $words 0]] && [llength $words] == 4} {
+            lassign $words name a b value
+            if {[string compare $a $b] > 0} {
+                lassign [list $b $a] a b
+            }
+            if {![llength $capacitors]} {
+                lappend output "@capacitors"
+            }
+            lappend capacitors [list $a $b $value]
+            continue
+        }
+
         set model [lindex $words 5]
         if {![string match {[Xx]*} [lindex $words 0]] || ![string match sg13_*mos $model]} {
             lappend output $line
@@ -88,6 +105,15 @@ proc merge::netlist {text} {
     set merged {}
     set index 0
     foreach line $output {
+        if {$line eq "@capacitors"} {
+            set count 0
+            foreach capacitor [lsort -index 0 [lsort -index 1 [lsort -index 2 $capacitors]]] {
+                lassign $capacitor a b value
+                lappend merged "C$count $a $b $value"
+                incr count
+            }
+            continue
+        }
         if {![string match @* $line]} {
             lappend merged $line
             continue

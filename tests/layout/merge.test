@@ -29,6 +29,12 @@ test merge-3 {capacitors and other lines pass unchanged} -body {
         [regexp -line {^\.subckt pair vdd vss a b g$} $text]
 } -result {1 1 1}
 
+test merge-8 {capacitors come out sorted by their nets, whatever order and orientation Magic gave them} -body {
+    set one "X0 a g s b sg13_lv_nmos ad=0 pd=0 as=0 ps=0 w=1u l=1u\nC0 b a 0.2f\nC1 a c 0.1f\n.ends"
+    set two "X0 a g s b sg13_lv_nmos ad=0 pd=0 as=0 ps=0 w=1u l=1u\nC0 a c 0.1f\nC1 a b 0.2f\n.ends"
+    list [expr {[merge::netlist $one] eq [merge::netlist $two]}] [lrange [split [merge::netlist $one] \n] 1 2]
+} -result {1 {{C0 a b 0.2f} {C1 a c 0.1f}}}
+
 test merge-4 {a finger without an area fails} -body {
     merge::netlist "X0 a g s b sg13_lv_nmos pd=1u as=0 ps=0 w=1u l=1u"
 } -returnCodes error -result {merge: X0 has no ad}

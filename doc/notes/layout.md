@@ -163,7 +163,7 @@ In signoff/didymorect.toml (and signoff/crossed.toml) the three drawn cells simu
 1. `layout/core.tcl` labels every channel track with its net's schematic name, so that benches probe inner nets such as `xcomparator.outp` by name, and writes `build/layout/CELL_fingers.spice` with Magic's coupling capacitance (0.01 fF and up).
 2. `layout/merge.tcl` (`make merged`, part of `make all`) merges the parallel fingers of each device into one device with `m`, giving `build/layout/CELL_merged.spice`: 36 devices in the comparator (43 fingers), 34 in the trim DAC (86 fingers) and 14 in the sample and hold.
 
-signoff compares each of these netlists with the schematic before it simulates it. Magic extracts every finger as a device, which made the whole circuit about a third slower a time point. With the fingers merged, the first 0.6 us of the whole search from reset (typical, two runs side by side) took 20.3 s against 19.7 s with the schematics, 3% more.
+Magic writes the coupling capacitors in another order on every run, and two CI runs of the same commit gave trim residuals up to 0.11 mV apart from that rounding alone, so `layout/merge.tcl` also sorts them by their nets. signoff compares each of these netlists with the schematic before it simulates it. Magic extracts every finger as a device, which made the whole circuit about a third slower a time point. With the fingers merged, the first 0.6 us of the whole search from reset (typical, two runs side by side) took 20.3 s against 19.7 s with the schematics, 3% more.
 
 Every merged device gets `pre_layout=0`, as signoff gives the devices of its own extraction, because the kit's model adds fringe and overlap capacitance to a schematic device that the extraction already holds.
 
