@@ -127,4 +127,4 @@ Options that do not change the integration were measured on the same 0.6 us: `by
 
 ### CI run of commit da676d9
 
-A clean-clone CI run of commit da676d9, alone on this session's machine (8 cores), took 2181 s and 276 minutes of CPU, with the drawn core cells extracted and merged in every bench that uses them. The step runs ended after 18 to 20 minutes, the trim samples after 34.5 and the whole search after 34 minutes, and the faults took 30 s, because the comparator's fault now runs a short decision test instead of the whole comparator bench. Every figure of the whole-circuit runs came out as in the run of commit 9cc56aa. The same 0.6 us of the whole search took 19.7 s here (schematics) against 42.2 s on the machine of the earlier runs, so this machine simulates about twice as fast, and the cuts of this section are not what brought the run under 75 minutes. By that ratio the earlier machine would take about 73 minutes for this run, which no run has measured.
+A clean-clone CI run of commit da676d9, alone on this session's machine (8 cores), took 2181 s and 276 minutes of CPU, with the drawn core cells extracted and merged in every bench that uses them. The step runs ended after 18 to 20 minutes, the trim samples after 34.5 and the whole search after 34 minutes, and the faults took 30 s, because the comparator's fault now runs a short decision test instead of the whole comparator bench. Every figure of the whole-circuit runs came out as in the run of commit 9cc56aa. The run of commit 8f64a3e took 2276 s and 289 minutes of CPU, with the whole search ending after 35.7 minutes. The same 0.6 us of the whole search took 19.7 s here (schematics) against 42.2 s on the machine of the earlier runs, so this machine simulates about twice as fast, and the cuts of this section are not what brought the run under 75 minutes. By that ratio the earlier machine would take about 73 minutes for this run, which no run has measured.

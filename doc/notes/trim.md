@@ -54,13 +54,15 @@ The untrimmed bisection starts within 4 mV and ends at 0.25 mV, and the residual
 
 ## Status
 
-The CI run of commit da676d9 (extracted core cells with merged fingers, the comparator's tail at 0.5u/1.5u, the second strobe read after each operating point) met both trim rows:
+The CI run of commit 8f64a3e (extracted core cells with merged fingers, the comparator's tail at 0.5u/1.5u, the second strobe read after each operating point) met both trim rows:
 
 | corner | untrimmed sigma | untrimmed range | residual range, worse common mode | codes | largest change between the common modes |
 |---|---|---|---|---|---|
-| typical | 1.11 mV | -2.51 to 2.59 mV | -0.17 to 0.45 mV | 7 to 26 | 0.42 mV |
-| slow_cold | 1.05 mV | -2.10 to 2.51 mV | -0.31 to 0.99 mV | 7 to 26 | 0.87 mV |
-| fast_hot | 1.25 mV | -2.78 to 2.83 mV | -0.21 to 0.95 mV | 8 to 26 | 0.32 mV |
+| typical | 1.11 mV | -2.52 to 2.59 mV | -0.17 to 0.48 mV | 7 to 26 | 0.43 mV |
+| slow_cold | 1.02 mV | -2.19 to 2.58 mV | -0.24 to 1.28 mV | 7 to 26 | 1.18 mV |
+| fast_hot | 1.24 mV | -2.90 to 2.83 mV | -0.21 to 0.94 mV | 8 to 26 | 0.31 mV |
+
+The run of commit da676d9, with the same circuits and the capacitors of the merged netlists in Magic's order, gave residuals up to 0.11 mV away sample by sample (worst 0.45 and 0.99 mV). The slow_cold residuals at 0.45 V move the most, because those decisions regenerate late in the bench's short strobe.
 
 The untrimmed sigma and the change between the common modes are above what was aimed at (`offset_sigma` and `trim_window` in `signoff/pending`).
 
