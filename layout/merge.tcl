@@ -43,7 +43,6 @@ proc merge::number {text} {
 proc merge::netlist {text} {
     set output {}
     set groups [dict create]
-    set order {}
     set capacitors {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
@@ -89,7 +88,6 @@ proc merge::netlist {text} {
         }
         set key [list $model [dict get $values w] [dict get $values l] $drain $gate $source $body]
         if {![dict exists $groups $key]} {
-            lappend order $key
             dict set groups $key [dict create count 0 ad 0.0 as 0.0 pd 0.0 ps 0.0]
             lappend output "@$key"
         }

@@ -1,6 +1,7 @@
 # Layout snapshot
 
 import os
+import shutil
 import tempfile
 
 import pya
@@ -14,6 +15,7 @@ layer_properties = os.path.join(
 
 # stack several cells in one layout, the first on top
 print(f"snapshot: {', '.join(sources)} -> {target}")
+folder = None
 if len(sources) == 1:
     path = sources[0]
 else:
@@ -29,7 +31,8 @@ else:
         shift = pya.DCplxTrans(-box.left, y - box.top)
         top.insert(pya.DCellInstArray(cell.cell_index(), shift))
         y -= box.height() + 5.0
-    path = os.path.join(tempfile.mkdtemp(prefix="snapshot"), "core.gds")
+    folder = tempfile.mkdtemp(prefix="snapshot")
+    path = os.path.join(folder, "core.gds")
     layout.write(path)
 
 # draw every level with the kit's colours
@@ -44,4 +47,6 @@ view.zoom_fit()
 box = view.active_cellview().cell.dbbox()
 height = max(200, int(width * box.height() / box.width()))
 view.save_image(target, width, height)
+if folder:
+    shutil.rmtree(folder)
 print(f"snapshot: wrote {width}x{height}")

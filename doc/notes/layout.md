@@ -167,7 +167,7 @@ Magic writes the coupling capacitors in another order on every run, and two CI r
 
 Every merged device gets `pre_layout=0`, as signoff gives the devices of its own extraction, because the kit's model adds fringe and overlap capacitance to a schematic device that the extraction already holds.
 
-Magic's own `ext2spice merge` was tried first and gave the trim DAC an offset of 14 mV at typical. Magic gives the area and perimeter of a shared diffusion to one finger and zero to the others, and its merge keeps the first finger's values and multiplies them by `m`, so one unit of the DAC carried eight times its junction on intp. `layout/merge.tcl` sums the areas and perimeters of a device's fingers, each on its own side, and divides them by `m`. A finger with zero area makes the kit's model compute a junction of its own, so Magic's finger netlist (which the cell configurations simulate) carries more junction capacitance than the merged one. On the integration nodes of the comparator this makes the fine trim step 0.111 mV at typical with the finger netlist and 0.162 mV with the merged one (comparator bench, `signoff sim`, before the resizing below).
+Magic's own `ext2spice merge` was tried first and gave the trim DAC an offset of 14 mV at typical. Magic gives the area and perimeter of a shared diffusion to one finger and zero to the others, and its merged device kept the area that one finger carried (3.6 um2 on intp for the eight fingers of bit 3) and `m` multiplied it by eight, so that unit carried eight times its junction on intp. `layout/merge.tcl` sums the areas and perimeters of a device's fingers, each on its own side, and divides them by `m`. A finger with zero area makes the kit's model compute a junction of its own, so Magic's finger netlist (which the cell configurations simulate) carries more junction capacitance than the merged one. On the integration nodes of the comparator this makes the fine trim step 0.111 mV at typical with the finger netlist and 0.162 mV with the merged one (comparator bench, `signoff sim`, before the resizing below and before `pre_layout=0` was set).
 
 ## Design notes
 
