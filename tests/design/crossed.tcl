@@ -24,10 +24,10 @@ set checks {
         step_150ua_mv >= 3.6 plan step_0p5ua_mv >= 3.6 plan vds_2ua_mv <= 20 plan vds_150ua_mv <= 20 plan
     }
     sensor_loop {iout_ua 2} {
-        phase_margin_deg >= 45 row
+        phase_margin_deg >= 45 row phase_margin_holding_deg >= 45 row
     }
     sensor_loop {iout_ua 150} {
-        phase_margin_deg >= 45 row
+        phase_margin_deg >= 45 row phase_margin_holding_deg >= 45 row
     }
     settle {} {
         settle_above_0p5ua_mv abs<= 0.5 plan settle_vss_0p5ua_mv abs<= 0.5 plan
