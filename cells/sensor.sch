@@ -24,15 +24,15 @@ C {lab_pin.sym} 1740 -90 0 0 {name=l4 lab=bypass}
 C {lab_pin.sym} 1960 -30 0 1 {name=l5 lab=rgnd}
 C {lab_pin.sym} 1500 -160 0 1 {name=l6 lab=sense}
 T {loop amplifier} -40 -380 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -270 0 0 {name=M3 l=8u w=1u m=1 ng=1 model=sg13_lv_pmos spiceprefix=X}
-T {long: half unit current} 30 -232 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -270 0 0 {name=M3 l=6.8u w=1u m=1 ng=1 model=sg13_lv_pmos spiceprefix=X}
+T {long: 0.6 unit into the replica} 30 -232 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -120 0 1 {name=M4 l=8u w=1u m=5 ng=1 model=sg13_lv_nmos spiceprefix=X}
 T {five units: drop near U_T ln 2} -100 -72 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 -270 0 0 {name=M5 l=8.25u w=1u m=1 ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -270 0 0 {name=M5 l=7u w=1u m=1 ng=1 model=sg13_lv_pmos spiceprefix=X}
 T {3% under M3: drop near U_T ln 2} 290 -232 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -120 0 0 {name=M6 l=8u w=1u m=2 ng=1 model=sg13_lv_nmos spiceprefix=X}
 T {two units, long: low DITS} 290 -82 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 -270 0 0 {name=M7 l=3.5u w=0.15u m=1 ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -270 0 0 {name=M7 l=5u w=0.15u m=1 ng=1 model=sg13_lv_pmos spiceprefix=X}
 T {weak diode sets drive gain} 470 -232 0 0 0.16 0.16 {}
 C {lab_pin.sym} -40 -300 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 -270 0 1 {name=l8 lab=vdd}
@@ -49,10 +49,10 @@ C {lab_wire.sym} 600 -200 0 0 {name=l18 lab=drive}
 T {output stage} 680 -380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -270 0 0 {name=M8 l=0.25u w=0.5u m=1 ng=1 model=sg13_lv_pmos spiceprefix=X}
 T {small gate: drive pole high} 730 -232 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -90 0 0 {name=M9 l=4u w=1u m=2 ng=1 model=sg13_lv_nmos spiceprefix=X}
-T {two units: class A pull-down} 830 -52 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -220 0 0 {name=M10 l=4u w=1u m=4 ng=1 model=sg13_lv_pmos spiceprefix=X}
-T {four units, off with trim low} 990 -182 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -90 0 0 {name=M9 l=4u w=1u m=3 ng=1 model=sg13_lv_nmos spiceprefix=X}
+T {three units: class A pull-down} 830 -52 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -220 0 0 {name=M10 l=4u w=1u m=5 ng=1 model=sg13_lv_pmos spiceprefix=X}
+T {five units, off with trim low} 990 -182 0 0 0.16 0.16 {}
 C {lab_pin.sym} 720 -270 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 980 -220 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} 980 -250 0 1 {name=l21 lab=trim}
@@ -80,12 +80,16 @@ T {sense wire estimate} 1415 -72 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cpara.sym} 1900 0 0 0 {name=C2 model=cparasitic C=50f spiceprefix=X}
 T {rgnd wire estimate} 1915 58 0 0 0.16 0.16 {}
 C {lab_pin.sym} 1400 -100 0 1 {name=l34 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1300 -130 0 0 {name=C5 model=cap_cmim w=22.3u l=22.3u m=1 spiceprefix=X}
+T {0.75 pF: sense pole low} 1240 -250 0 0 0.16 0.16 {}
+T {with both holds open} 1240 -232 0 0 0.16 0.16 {}
+C {lab_pin.sym} 1300 -100 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 1900 30 0 1 {name=l35 lab=vss}
 T {slew boost} 700 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 180 0 0 {name=M14 l=0.25u w=0.22u m=1 ng=1 model=sg13_lv_pmos spiceprefix=X}
 T {0.44 copy of M8} 690 218 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 330 0 0 {name=M15 l=16u w=0.3u m=1 ng=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.2 unit: trips near M8/3} 690 368 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 330 0 0 {name=M15 l=16u w=0.45u m=1 ng=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.3 unit: trips near M8/4} 690 368 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 180 0 0 {name=M16 l=40u w=0.15u m=1 ng=1 model=sg13_lv_pmos spiceprefix=X}
 T {long: limits boost, off in bypass} 930 218 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 290 0 0 {name=M17 l=0.5u w=0.15u m=1 ng=1 model=sg13_lv_pmos spiceprefix=X}
@@ -144,7 +148,8 @@ N 720 -160 820 -160 {}
 N 820 -160 980 -160 {}
 N 980 -160 1100 -160 {}
 N 1100 -160 1200 -160 {}
-N 1200 -160 1400 -160 {}
+N 1200 -160 1300 -160 {}
+N 1300 -160 1400 -160 {}
 N 1400 -160 1500 -160 {}
 N 1500 -160 1500 -90 {}
 N 1500 -90 1540 -90 {}

@@ -182,3 +182,8 @@ The first cut of the whole circuit was read as built (netlists, notes, bench log
      - Below a few tens of nA the sensor's own feed into rgnd exceeds the rectifier current and sense sits at a floor, so two samples at the floor are ranked by the offset.
      - The model carries the floor and its accuracy rows start from every configuration. Not built yet.
      - Accuracy rows at -15 and -18 dBm on the model (listed in ``signoff/pending``)
+   * - W10
+     - serious
+     - With both hold switches off, sense lost its 1 pF and the sensor loop had 30.8 deg at slow_cold.
+     - 0.75 pF on sense and a third class-A unit.
+     - ``sensor_loop_holding`` at every corner

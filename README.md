@@ -24,7 +24,8 @@ The rows are the specification's, judged by `signoff run signoff/didymorect.toml
 | sensitivity: current into 1.0 V at -13 dBm | at least 1 uA | 5.26 uA | slow_cold | schematic |
 | supply current of bias, sensor, timing, sample-and-hold, comparator | at most 0.4 uA | 0.173 uA | typical only | schematic blocks, extracted core |
 | bias start-up, slower of power-down, all-zero and power-up starts | at most 5 us | 4.06 us | slow_cold | schematic |
-| sensor loop phase margin at 2 and 150 uA | at least 45 deg | 62.5 deg | slow_cold, 2 uA | schematic |
+| sensor loop phase margin at 2 and 150 uA, a hold capacitor tracking | at least 45 deg | 63.1 deg | slow_cold, 2 uA | schematic |
+| sensor loop phase margin at 2 and 150 uA, both hold capacitors holding (the project's row) | at least 45 deg | 50.6 deg | slow_cold, 2 uA | schematic sensor, extracted core |
 | hold droop over 20 us at 70 C, strobed comparator attached | within 0.5 mV | 0.189 mV | slow_cold at 70 C | extracted core |
 | trimmed offset at typical, 30 samples | within 1 mV | 0.48 mV | typical, sample 3 | extracted core |
 | trimmed offset at every corner, 90 samples | within 2 mV | 1.28 mV | slow_cold, sample 1 | extracted core |
@@ -45,9 +46,9 @@ Block figures that no row holds, from the schematics unless marked:
 |---|---|---|
 | output current into 1.0 V at -10 dBm, best configuration (2 stages), typical | 23.7 uA | rect_config, `doc/notes/rectifier.md` |
 | peak efficiency into 1.0 V, typical (stretch row of the model, 25%) | 24.2% at -5 dBm | rect_config |
-| sensor drop held, 2 to 150 uA, every corner | 11.9 to 17.7 mV | sensor_dc in `make test` |
-| sensor step per 15%, 0.5 to 150 uA, every corner | 4.2 to 7.5 mV | sensor_dc in `make test` |
-| tracking capacitor settled from 0.4 V above and from vss in 5 us, every corner | within 0.44 mV (-0.437 mV at fast_hot, extracted sample and hold) | settle in `make test`, CI run of commit da676d9 |
+| sensor drop held, 2 to 150 uA, every corner | 12.7 to 19.1 mV | sensor_dc in `make test` |
+| sensor step per 15%, 0.5 to 150 uA, every corner | 4.2 to 7.7 mV | sensor_dc in `make test` |
+| tracking capacitor settled from 0.4 V above and from vss in 5 us, every corner | within 0.13 mV (-0.128 mV at fast_hot, extracted sample and hold) | settle in `make test` |
 | clamp voltage at 300 uA | 1.21 V typical, 1.26 V slow_cold | clamp bench, `doc/notes/rectifier.md` |
 | highest lv oxide voltage at -5 dBm, fast_hot | 1.39 V | stress bench, `doc/notes/rectifier.md` |
 | untrimmed offset sigma, 30 samples at typical, slow_cold, fast_hot | 1.11, 1.02, 1.24 mV (extracted core; open at fast_hot, aim 1.2 mV) | trim in the CI run of commit 8f64a3e |

@@ -2,34 +2,38 @@
 
 The output current returns from vss to rgnd through a wide lv NMOS (M1, 350 um by 0.15 um in 35 fingers) with its drain on vss, its source on rgnd and its gate on sense. A loop holds its drain-source voltage near U_T ln 2, so M1 stays in weak inversion and sense follows n U_T ln(I) over 0.5 to 150 uA. The short channel keeps the threshold high enough that sense stays above 0.05 V at fast_hot, and the width keeps it below 0.45 V at slow_cold.
 
-The loop pulls sense up through a PMOS and down through a class-A mirror of about 30 nA. A slew boost adds a pull-down of 0.6 to 1.3 uA while the pull-up is off, which is the state the loop is in when a tracking hold capacitor connects above sense. A capacitor 0.4 V above sense or at vss then settles within 0.32 mV in its 5 us track window at every corner (see Results).
+The loop pulls sense up through a PMOS and down through a class-A mirror of about 45 nA. A slew boost adds a pull-down of 0.6 to 1.3 uA while the pull-up is off, which is the state the loop is in when a tracking hold capacitor connects above sense. A capacitor 0.4 V above sense or at vss then settles within 0.13 mV in its 5 us track window at every corner (see Results). A 0.75 pF MIM capacitor on sense (C5) keeps the loop stable while both hold capacitors are off.
 
-The cell has 19 MOS instances, seven over its budget of 12. M13 parks sense while the bypass is closed (see Trim and bypass), and M14 to M19 form the slew boost.
+The cell has 19 MOS instances, seven over its budget of 12, and one MIM capacitor. M13 parks sense while the bypass is closed (see Trim and bypass), and M14 to M19 form the slew boost.
 
 ## Loop
 
-A replica diode (M4, five 1 um by 8 um units) and a common-gate NMOS (M6, two units) share their gate. M3 (1 um by 8 um) feeds the replica with half a bias unit and M5 (1 um by 8.25 um) feeds M6 with about 3% less current. M6's source is rgnd, so the loop settles where M6 carries its feed plus the current of M7, which puts rgnd near U_T ln 2 below vss. Both bodies are at vss, so M1's drain factor exp(V_DS/U_T) - 1 is close to 1 at every temperature and only the gate term carries the current.
+A replica diode (M4, five 1 um by 8 um units) and a common-gate NMOS (M6, two units) share their gate. M3 (1 um by 6.8 um) feeds the replica and M5 (1 um by 7 um) feeds M6 with about 3% less current. M6's source is rgnd, so the loop settles where M6 carries its feed plus the current of M7, which puts rgnd near U_T ln 2 below vss. Both bodies are at vss, so M1's drain factor exp(V_DS/U_T) - 1 is close to 1 at every temperature and only the gate term carries the current.
 
-The common-gate output (drive) sets the gate of a small PMOS (M8, 0.5 um by 0.25 um) that pulls sense up, and two unit NMOS mirrors (M9) pull it down. A weak PMOS diode (M7, 0.15 um by 3.5 um) on drive sets that node's gain. It carries a fourteenth to a twenty-fourth of M8's current across the corners, about half the share of the first cut. The smaller share raises the loop gain, and it leaves M5 spare current to lift drive when rgnd returns to vss, which the slew boost needs at fast_hot. The small gates of M7 and M8 keep the pole of drive above the crossover, which now lies at 145 to 290 kHz.
+The common-gate output (drive) sets the gate of a small PMOS (M8, 0.5 um by 0.25 um) that pulls sense up, and three unit NMOS mirrors (M9) pull it down. A weak PMOS diode (M7, 0.15 um by 5 um) on drive sets that node's gain. It carries a twentieth to a thirty-second of M8's current across the corners (1.8, 1.1 and 3.3 nA at typical, slow_cold and fast_hot, 2 uA). The small share keeps the loop gain up, and it leaves M5 spare current to lift drive when rgnd returns to vss, which the slew boost needs at fast_hot.
+
+### Compensation
+
+The loop has two states in every search period. While a hold capacitor tracks, sense carries 1 pF more than while both hold. The dominant pole is at sense and the second pole at drive, set by M7's current and about 8 fF. Without C5, the crossover with both holds open rose to 0.85 to 0.88 MHz at slow_cold and typical, close to the pole of drive, and left 31 to 39 deg of phase margin at 2 uA. C5 (22.3 um by 22.3 um) holds the crossover at 0.32 to 0.50 MHz in that state, and the third class-A unit raises M8's current and, through the mirror, M7's, which moves the pole of drive up. The tracking crossover is 0.17 to 0.29 MHz, against 0.15 to 0.29 MHz without C5, and at every corner and current it is within 1% of its old value or higher. M7 was lengthened so that its share of M5's feed stays about as small as before, and M3 and M5 were shortened to bring the drop back to about U_T ln 2.
 
 ## Slew boost
 
-M14 is a copy of M8 at 0.44 of its size on the same gate, and M15 sinks a fifth of a bias unit from their common node, pull_up_copy. While M8 carries its class-A current, M14 holds pull_up_copy at vdd. When a tracking capacitor above sense connects, M1 is driven far on, rgnd returns to vss, M6 loses up to half its current and drive rises. Once M8's current falls below a quarter to a third of its operating value, M15 pulls pull_up_copy low. M17 then passes the current of M16 into the diode M18, and M19 (five copies of M18) pulls sense down. When sense reaches its operating point, rgnd dips below its regulated level, M8 conducts again, pull_up_copy returns to vdd and M17 turns off.
+M14 is a copy of M8 at 0.44 of its size on the same gate, and M15 sinks a third of a bias unit from their common node, pull_up_copy. While M8 carries its class-A current, M14 holds pull_up_copy at vdd. When a tracking capacitor above sense connects, M1 is driven far on, rgnd returns to vss, M6 loses up to half its current and drive rises. Once M8's current falls below about a quarter of its operating value, M15 pulls pull_up_copy low. M17 then passes the current of M16 into the diode M18, and M19 (five copies of M18) pulls sense down. When sense reaches its operating point, rgnd dips below its regulated level, M8 conducts again, pull_up_copy returns to vdd and M17 turns off.
 
-The pull-down current comes from the hold capacitor. From vdd the boost draws its reference through M16 (65 to 125 nA) only while it acts, and in regulation only M15's current through M14 (3.8 nA at typical). No device of the boost touches rgnd. The sensor's own feed into rgnd, which sets the floor at low current, is M6's current. It fell from 12.9 to 11.0 nA at typical (9.2 to 8.0 nA at slow_cold, 18.2 to 15.6 nA at fast_hot, operating point at 2 uA) because M7 carries less.
+The pull-down current comes from the hold capacitor. From vdd the boost draws its reference through M16 (65 to 125 nA) only while it acts, and in regulation only M15's current through M14 (5.1 nA at typical). No device of the boost touches rgnd. The sensor's own feed into rgnd, which sets the floor at low current, is M6's current: 12.8 nA at typical, 9.3 nA at slow_cold and 18.0 nA at fast_hot (operating point at 2 uA).
 
 M16's gate is on bypass, so the boost is off in trim mode and whenever the bypass is closed. In both cases rgnd equals vss and drive rises to vdd, which would otherwise fire it.
 
 | device | size | reason |
 |---|---|---|
 | M14 | lv PMOS 0.22u/0.25u | 0.44 copy of M8 on drive |
-| M15 | lv NMOS 0.3u/16u, gate nbias | 0.2 of a bias unit (3.8, 2.3 and 5.7 nA), so the boost trips at a quarter to a third of M8's current. This length tracks the unit across the corners, and shorter or narrower ones did not |
+| M15 | lv NMOS 0.45u/16u, gate nbias | a third of a bias unit (5.1, 3.8 and 6.6 nA), so the boost trips at about a quarter of M8's three-unit current. This length tracks the unit across the corners, and shorter or narrower ones did not. A wider M15 trips closer to the operating point, and at 0.7 um one mismatch sample at slow_cold kept the boost half on in regulation |
 | M16 | lv PMOS 0.15u/40u, gate bypass | limits the boost reference and turns it off with the bypass closed |
 | M17 | lv PMOS 0.15u/0.5u, gate pull_up_copy | switches the reference. At 0.13 um its leakage lifted boost_bias to 30 mV at fast_hot, at 0.5 um to 7 mV |
 | M18 | lv NMOS 0.3u/0.2u, diode | mirror input. The short channel keeps M19's leakage at zero gate voltage to about 2 nA at fast_hot |
 | M19 | lv NMOS 0.3u/0.2u, m=5 | pulls sense down with 0.57, 0.93 and 1.30 uA at slow_cold, typical and fast_hot |
 
-The boost currents are from an operating point with sense forced to 0.6 V at 2 uA (private run on the schematic).
+The M19 currents are from an operating point with sense forced to 0.6 V at 2 uA, and the M15 currents from the operating point of the sensor_loop bench at 2 uA (schematic).
 
 ### Choice of the fix
 
@@ -42,7 +46,7 @@ Four ways to settle the capacitor were weighed.
 
 ## Drop
 
-The drop is 18.2 to 18.9 mV at typical, 18.0 to 18.5 mV at slow_cold and 11.7 to 13.1 mV at fast_hot over 2 to 150 uA (U_T ln 2 is 17.9, 16.3 and 20.5 mV). It is lowest at fast_hot, where the replica's gate sits at 40 mV and the replica conducts less than a saturated copy would. A larger drop at fast_hot lowers sense there, and at 0.5 uA sense is only 14 mV above the bottom of the window. A 15% pair ranked at 1.018 V instead of 1.00 V moves by about 2%, scaled from up to 5% at a 40 mV drop.
+The drop is 18.4 to 19.1 mV at typical, 18.2 to 18.6 mV at slow_cold and 12.7 to 14.0 mV at fast_hot over 2 to 150 uA (U_T ln 2 is 17.9, 16.3 and 20.5 mV). It is lowest at fast_hot, where the replica's gate sits at 40 mV and the replica conducts less than a saturated copy would. A larger drop at fast_hot lowers sense there, and at 0.5 uA sense is only 9 mV above the bottom of the window. A 15% pair ranked at 1.018 V instead of 1.00 V moves by about 2%, scaled from up to 5% at a 40 mV drop.
 
 ## Ports
 
@@ -57,9 +61,9 @@ The drop is 18.2 to 18.9 mV at typical, 18.0 to 18.5 mV at slow_cold and 11.7 to
 
 ## Trim and bypass
 
-With trim high, M10 (four unit PMOS mirrors whose source is the trim input itself) feeds sense, and M12 connects the source of the diode-connected M11 (2 um by 0.13 um) to vss. M11 takes the two units that the pull-down leaves, so sense sits at 0.28 V at typical, 0.36 V at slow_cold and 0.18 V at fast_hot. With trim low, M10's source is at vss and its gate at pbias, so it is off with no switch of its own. The trim driver therefore supplies the 80 nA feed in trim mode. The loop's output stage is off in trim mode without a switch either. The logic keeps the bypass closed in trim_test, rgnd then equals vss, the common-gate stage carries half its feed, and drive rises to vdd, which turns M8 off. M16 keeps the slew boost off, and M19's leakage (about 2 nA at fast_hot) is small against M10's feed.
+With trim high, M10 (five unit PMOS mirrors whose source is the trim input itself) feeds sense, and M12 connects the source of the diode-connected M11 (2 um by 0.13 um) to vss. M11 takes the two units that the three-unit pull-down leaves, so sense sits at 0.28 V at typical, 0.36 V at slow_cold and 0.18 V at fast_hot. With trim low, M10's source is at vss and its gate at pbias, so it is off with no switch of its own. The trim driver therefore supplies the feed in trim mode, 95 nA at typical, 70 nA at slow_cold and 128 nA at fast_hot. The loop's output stage is off in trim mode without a switch either. The logic keeps the bypass closed in trim_test, rgnd then equals vss, the common-gate stage carries half its feed, and drive rises to vdd, which turns M8 off. M16 keeps the slew boost off, and M19's leakage (about 2 nA at fast_hot) is small against M10's feed.
 
-M13 connects the diode's source to vss while the bypass is closed, which outside a search is also while the bias is off. Without it sense floats up on M8's leakage, to about 0.65 V at typical, and in that run sense was still 0.15 V above its operating point 12 us after the bypass opened, because only the two-unit pull-down brings it down. With M13, sense waits near vss. M12 and M13 in parallel cost one instance over the budget. Gating the diode by bypass alone would meet the budget, but trim high with the bypass open would then leave M10's feed with no diode to land on, and sense would rise to vdd.
+M13 connects the diode's source to vss while the bypass is closed, which outside a search is also while the bias is off. Without it sense floats up on M8's leakage, to about 0.65 V at typical, and in that run sense was still 0.15 V above its operating point 12 us after the bypass opened, because only the class-A pull-down brings it down. With M13, sense waits near vss. M12 and M13 in parallel cost one instance over the budget. Gating the diode by bypass alone would meet the budget, but trim high with the bypass open would then leave M10's feed with no diode to land on, and sense would rise to vdd.
 
 ## Results
 
@@ -71,14 +75,14 @@ The settle bench runs the real bias cell, the sensor and the sampling core (`sam
 
 | error at the end of the window | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| from 0.4 V above, 0.5 uA | -0.042 mV | -0.111 mV | -0.075 mV |
-| from 0.4 V above, 2 uA | -0.023 mV | 0.098 mV | -0.064 mV |
-| from 0.4 V above, 150 uA | -0.047 mV | 0.125 mV | -0.318 mV |
-| from vss, 0.5 uA | 0.001 mV | 0.039 mV | -0.009 mV |
-| from vss, 2 uA | 0.004 mV | 0.000 mV | -0.009 mV |
-| from vss, 150 uA | -0.004 mV | -0.008 mV | -0.078 mV |
-| smallest drop at the end of the window | 17.98 mV | 17.83 mV | 10.53 mV |
-| wall time | 21.8 s | 30.7 s | 15.6 s |
+| from 0.4 V above, 0.5 uA | -0.030 mV | -0.106 mV | -0.027 mV |
+| from 0.4 V above, 2 uA | -0.021 mV | 0.034 mV | -0.023 mV |
+| from 0.4 V above, 150 uA | -0.031 mV | 0.078 mV | -0.128 mV |
+| from vss, 0.5 uA | -0.004 mV | 0.024 mV | -0.010 mV |
+| from vss, 2 uA | -0.005 mV | -0.001 mV | -0.010 mV |
+| from vss, 150 uA | -0.009 mV | -0.011 mV | -0.034 mV |
+| smallest drop at the end of the window | 18.18 mV | 18.02 mV | 11.60 mV |
+| wall time | 25.5 s | 33.2 s | 27.5 s |
 
 The first cut in the same bench stayed 143 to 172 mV high at typical, 186 to 213 mV at slow_cold and 99 to 120 mV at fast_hot from 0.4 V above, with rgnd within 3.5 mV of vss at the end of the window. From vss it ended 0.555 mV low at fast_hot and 150 uA.
 
@@ -88,55 +92,53 @@ sensor_dc runs the real bias cell and models the rectifier as a current sink fro
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| sense at 2 uA | 0.203 V | 0.299 V | 0.117 V |
-| sense at 150 uA | 0.366 V | 0.439 V | 0.304 V |
-| step at 2 uA | 4.93 mV | 4.18 mV | 5.55 mV |
-| step at 150 uA | 6.55 mV | 5.91 mV | 7.83 mV |
-| drop at 2 uA | 18.2 mV | 18.0 mV | 11.7 mV |
-| drop at 150 uA | 18.9 mV | 18.5 mV | 13.1 mV |
-| settling of a 15% step at 2 uA | 1.2 us | 2.2 us | 2.8 us |
-| search start settling at 2 uA | 3.5 us | 4.1 us | 3.1 us |
-| lowest rgnd during the search start | -92 mV | -144 mV | -47 mV |
-| loop supply current at 2 uA | 56.2 nA | 40.4 nA | 80.8 nA |
+| sense at 2 uA | 0.203 V | 0.298 V | 0.113 V |
+| sense at 150 uA | 0.365 V | 0.438 V | 0.300 V |
+| step at 2 uA | 4.95 mV | 4.19 mV | 5.60 mV |
+| step at 150 uA | 6.54 mV | 5.90 mV | 7.75 mV |
+| drop at 2 uA | 18.4 mV | 18.2 mV | 12.7 mV |
+| drop at 150 uA | 19.1 mV | 18.6 mV | 14.0 mV |
+| settling of a 15% step at 2 uA | 1.2 us | 2.2 us | 2.2 us |
+| search start settling at 2 uA | 3.4 us | 3.8 us | 2.6 us |
+| lowest rgnd during the search start | -78 mV | -121 mV | -42 mV |
+| loop supply current at 2 uA | 76.6 nA | 55.7 nA | 105.8 nA |
 | bypass drop at 150 uA | 2.33 mV | 2.78 mV | 2.32 mV |
-| sense in trim mode | 0.276 V | 0.363 V | 0.185 V |
-| wall time | 8.5 s | 7.4 s | 8.0 s |
+| sense in trim mode | 0.278 V | 0.365 V | 0.187 V |
+| wall time | 5.0 s | 4.3 s | 4.0 s |
 
 Below 2 uA the same run gives the following.
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| sense at 1 uA | 0.179 V | 0.278 V | 0.090 V |
-| step at 1 uA | 4.96 mV | 4.19 mV | 5.40 mV |
-| sense at 0.5 uA | 0.154 V | 0.257 V | 0.064 V |
-| step at 0.5 uA | 5.02 mV | 4.22 mV | 5.14 mV |
+| sense at 1 uA | 0.178 V | 0.278 V | 0.085 V |
+| step at 1 uA | 4.98 mV | 4.20 mV | 5.48 mV |
+| sense at 0.5 uA | 0.153 V | 0.257 V | 0.059 V |
+| step at 0.5 uA | 5.05 mV | 4.23 mV | 5.24 mV |
 
-sensor_loop breaks the loop at rgnd with three copies of the cell on one bias. A closed-loop copy gives the operating point. A second copy has rgnd driven at that voltage with the ac source and gives the path to sense with the hold capacitor on it. A third has sense driven and gives the path to rgnd with the rectifier's capacitor, the current sink and the common-gate input on rgnd. The loop gain is minus the product of the two.
+sensor_loop breaks the loop at rgnd with four copies of the cell on one bias. A closed-loop copy gives the operating point. Two copies have rgnd driven at that voltage with the ac source and give the path to sense: one with a tracking hold capacitor (1 pF) on sense, and one with the sampling core attached while both hold capacitors hold (clk high, phase and both low, trim code 16), so that sense carries only its wiring and the core's off switches. A fourth copy has sense driven and gives the path to rgnd with the rectifier's capacitor, the current sink and the common-gate input on rgnd. The loop gain of each state is minus the product of its path to sense and the path to rgnd. The bench stops if a driven copy is more than 5 mV off the closed loop's sense, which happens when the operating point falls back to a transient one.
 
-| corner | output current | phase margin | unity-gain frequency | dc loop gain | wall time |
-|---|---|---|---|---|---|
-| typical | 2 uA | 69.4 deg | 280 kHz | 38.6 dB | 2.4 s |
-| typical | 150 uA | 74.6 deg | 231 kHz | 37.4 dB | 2.4 s |
-| slow_cold | 2 uA | 62.5 deg | 290 kHz | 41.9 dB | 1.9 s |
-| slow_cold | 150 uA | 69.5 deg | 229 kHz | 40.2 dB | 1.9 s |
-| fast_hot | 2 uA | 83.1 deg | 175 kHz | 25.8 dB | 2.7 s |
-| fast_hot | 150 uA | 84.3 deg | 145 kHz | 29.6 dB | 2.7 s |
+| corner | output current | phase margin, tracking | crossover, tracking | phase margin, holding | crossover, holding | dc loop gain |
+|---|---|---|---|---|---|---|
+| typical | 2 uA | 68.9 deg | 290 kHz | 56.5 deg | 503 kHz | 39.3 dB |
+| typical | 150 uA | 74.1 deg | 245 kHz | 64.1 deg | 424 kHz | 38.1 dB |
+| slow_cold | 2 uA | 63.1 deg | 287 kHz | 50.6 deg | 471 kHz | 42.4 dB |
+| slow_cold | 150 uA | 69.9 deg | 232 kHz | 59.3 deg | 384 kHz | 40.7 dB |
+| fast_hot | 2 uA | 80.7 deg | 205 kHz | 71.5 deg | 386 kHz | 27.3 dB |
+| fast_hot | 150 uA | 82.4 deg | 174 kHz | 75.6 deg | 319 kHz | 31.5 dB |
 
-The same method at 0.5 uA, outside the bench, gives 65.4 deg at typical, 58.2 deg at slow_cold and 90.1 deg at fast_hot.
+The bench takes 9 to 12 s a corner for both currents. At 0.5 uA (`--at iout_ua=0.5`), below the row's currents, it gives 64.8 and 49.8 deg at typical, 59.0 and 44.2 deg at slow_cold, and 87.3 and 77.4 deg at fast_hot (tracking and holding).
 
-The supply bench (bias, timing, sensor and core during a search with 20 uA out of rgnd) gives 0.141 uA at typical, against 0.139 uA for the first cut (78 s of wall time).
+The supply bench (bias, timing, sensor and core during a search with 20 uA out of rgnd and 5 fF on decision) gives 0.194 uA at typical (62 s of wall time).
 
 ### Mismatch
 
-The benches run no mismatch. Private runs with the kit's mismatch models, seeds 1 to 6 at each corner, tracked from 0.4 V above and from vss at 0.5 and 150 uA. Typical held within 0.18 mV. Four of the twelve slow_cold and fast_hot seeds missed 0.5 mV in at least one case, the worst by -2.02 mV (slow_cold, seed 3, 150 uA from above), where the boost carried sense 65 mV below its operating point before it turned off. Seed 3 at fast_hot also missed from vss (-0.53 mV at 150 uA), where its drop is 9.6 to 12.3 mV and the loop is slow without any boost.
-
-A second private run with the sample header that signoff writes (the kit's mismatch sections and `.option seed=N`, seeds 1 to 6 at slow_cold and fast_hot, 0.5 and 150 uA only) did not reproduce that draw: slow_cold seed 3 gave -0.033 mV, and 2 of 12 seeds missed 0.5 mV, the worst by -0.634 mV (slow_cold, seed 6, 0.5 uA from above). Why the two draws differ has not been looked into, so `sensor_settle_mismatch` keeps the larger figure.
+The benches run no mismatch. With the sample header that signoff writes (the kit's mismatch sections and `.option seed=N`, `signoff sim ... settle --samples 6`, seeds 1 to 6 at each corner), 17 of 18 samples settled within 0.5 mV in all six cases. Slow_cold seed 6 ended +1.50 mV off at 0.5 uA from above, +0.84 mV at 2 uA and +0.68 mV at 150 uA. In that sample the boost pulled down at about a quarter of its nominal current, so it released only at 3.7 us, and the loop recovered from a 39 mV undershoot late in the window. M18 and M19 are small (0.3 um by 0.2 um) and their mismatch sets the boost current. `sensor_settle_mismatch` in `signoff/pending` keeps the item open.
 
 ### Settling at the crossed corner fast_passives_slow
 
-At ff, wcs, 70 C and 1.32 V (`make crossed`) a tracking capacitor ends 1.9 to 2.2 mV low from 0.4 V above and 0.5 to 1.4 mV low from vss (`doc/notes/crossed_corners.md`). Two causes add. At 0.5 and 2 uA the boost releases only after sense has passed its operating point, because drive sits on a plateau (1.208 V against 1.114 V in regulation) while rgnd lags the falling sense, and at 150 uA it overshoots by 13 mV. The loop then recovers with a time constant of about 1.45 us (0.84 us at fast_hot), set by the class-A pull-down of two bias units, which the wcs bias resistor lowers, on about 1.5 pF. Any error above about 4 mV at 2.5 us ends outside 0.5 mV.
+At ff, wcs, 70 C and 1.32 V (`make crossed`) a tracking capacitor ends 0.95 to 1.67 mV low from 0.4 V above and 0.22 to 0.72 mV low from vss (`doc/notes/crossed_corners.md`). The boost releases only after sense has passed its operating point and leaves it 19 to 29 mV low at 2.5 us (0.5 and 150 uA from above). The loop, whose tracking crossover is only 0.11 to 0.14 MHz at this corner, then brings sense back with a time constant of about 1.2 us (a private deck from the settle bench at this corner, schematic sensor, extracted sample and hold).
 
-Attempts, on private copies of the netlist with the settle bench and a diagnostic deck at 150 uA (schematic):
+Attempts on the loop before its compensation change (two class-A units, M7 3.5 um long, no C5), on private copies of the netlist with the settle bench and a diagnostic deck at 150 uA (schematic), when the worst case from above was -2.17 mV:
 
 | change | from above, 150 uA | from vss, 150 uA | other effect |
 |---|---|---|---|
@@ -147,7 +149,7 @@ Attempts, on private copies of the netlist with the settle bench and a diagnosti
 | M7 5 um long, M5 7.7 um | -1.67 mV | -0.33 mV | phase margin 50.1 deg |
 | M19 with three units | -1.37 mV | -1.54 mV | less leakage slows the tail |
 
-The wider detector (M14, M15) is the change to take next. It fixes only the 150 uA case, so closing this corner also needs more class-A current with the drop brought back under 20 mV by M4 or M5, which has not been tried. `crossed_settle` in `signoff/pending` keeps the item open.
+The third class-A unit, with the drop brought back under 20 mV by M3 and M5, is now part of the loop (see Compensation) and took the worst case from -2.56 to -1.67 mV on the extracted sample and hold. The wider detector (M14 and M15 twice as wide, same trip ratio) has not been tried on this loop. `crossed_settle` in `signoff/pending` keeps the item open.
 
 ## Notes from the design
 
