@@ -158,6 +158,40 @@ def test_run_count():
     assert stub.runs == 9
 
 
+def sweep_mv():
+    """Offsets from -20 to +20 mV in 0.1 mV steps."""
+    return [step / 10 for step in range(-200, 201)]
+
+
+def trimmable(offset_mv):
+    """Whether some code leaves the stub within 1 mV."""
+    return min(abs(level_mv(code) + offset_mv) for code in range(CODES)) <= 1.0
+
+
+@pytest.mark.xfail(strict=True, reason="a part beyond the fine segment gets code 0 or 30")
+@pytest.mark.parametrize("flipped", [False, True])
+def test_offsets_across_the_range(flipped):
+    print(f"trimming stubs from -20 to +20 mV in 0.1 mV steps, flipped={flipped}")
+    accepted = 0
+    misses = []
+    for offset in sweep_mv():
+        try:
+            result = trim(StubComparator(offset, flipped), strobes=5, report=quiet)
+        except TrimError:
+            if trimmable(offset):
+                misses.append(f"{offset:+.1f} mV refused, but a code trims it within 1 mV")
+            continue
+        accepted += 1
+        residual = level_mv(result.code) + offset
+        if abs(residual) > 1.0:
+            misses.append(f"{offset:+.1f} mV given code {result.code}, residual {residual:+.2f} mV")
+    print(f"{accepted} of {len(sweep_mv())} accepted, {len(misses)} misses")
+    for miss in misses[:10]:
+        print(f"  {miss}")
+    assert accepted > 0
+    assert not misses
+
+
 def test_offset_outside_range_fails():
     print("trimming a stub beyond the range")
     with pytest.raises(TrimError, match="outside the trim range"):
