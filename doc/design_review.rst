@@ -187,3 +187,8 @@ The first cut of the whole circuit was read as built (netlists, notes, bench log
      - With both hold switches off, sense lost its 1 pF and the sensor loop had 30.8 deg at slow_cold.
      - 0.75 pF on sense and a third class-A unit.
      - ``sensor_loop_holding`` at every corner
+   * - W11
+     - serious
+     - The trim gave code 0 or 30 to offsets between the fine segment and a coarse level, leaving up to 31 mV.
+     - Results 0 and 30 are refused.
+     - ``test_offsets_across_the_range``

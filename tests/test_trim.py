@@ -66,7 +66,7 @@ def quiet(_):
 
 def read_cases():
     with open(CASES / "trim_offsets.csv") as handle:
-        return [(float(row["offset_mv"]), row["flipped"] == "1", int(row["code"])) for row in csv.DictReader(handle)]
+        return [(float(row["offset_mv"]), row["flipped"] == "1", row["code"]) for row in csv.DictReader(handle)]
 
 
 def test_levels_are_the_cells():
@@ -82,8 +82,12 @@ def test_levels_are_the_cells():
 @pytest.mark.parametrize("offset_mv,flipped,code", read_cases())
 def test_known_offsets(offset_mv, flipped, code):
     print(f"trimming a stub with {offset_mv} mV, flipped={flipped}")
+    if code == "refused":
+        with pytest.raises(TrimError, match="beyond the fine segment"):
+            trim(StubComparator(offset_mv, flipped), strobes=3, report=quiet)
+        return
     result = trim(StubComparator(offset_mv, flipped), strobes=3, report=quiet)
-    assert result.code == code
+    assert result.code == int(code)
     assert result.flipped == flipped
     residual = level_mv(result.code) + offset_mv
     assert residual <= 0
@@ -143,8 +147,8 @@ def test_checks_read_one_below_and_two_above():
 
 
 def test_checks_stay_inside_the_codes():
-    print("trimming offsets at both ends of the range")
-    for offset, expected in ((30.0, 0), (-30.0, 30)):
+    print("trimming offsets at both ends of the fine segment")
+    for offset, expected in ((5.0, 1), (-5.0, 29)):
         result = trim(StubComparator(offset), strobes=3, report=quiet)
         checked = [code for code, _, _ in result.trials[-2:]]
         assert result.code == expected
@@ -163,12 +167,16 @@ def sweep_mv():
     return [step / 10 for step in range(-200, 201)]
 
 
-def trimmable(offset_mv):
-    """Whether some code leaves the stub within 1 mV."""
-    return min(abs(level_mv(code) + offset_mv) for code in range(CODES)) <= 1.0
+def inside_fine_segment(offset_mv):
+    """Whether the threshold lies between two fine levels, codes 1 to 30."""
+    return -level_mv(CODES - 2) < offset_mv < -level_mv(1)
 
 
-@pytest.mark.xfail(strict=True, reason="a part beyond the fine segment gets code 0 or 30")
+def expected_code(offset_mv):
+    """Highest code whose trimmed offset is below zero."""
+    return max(code for code in range(CODES) if level_mv(code) + offset_mv <= 0)
+
+
 @pytest.mark.parametrize("flipped", [False, True])
 def test_offsets_across_the_range(flipped):
     print(f"trimming stubs from -20 to +20 mV in 0.1 mV steps, flipped={flipped}")
@@ -178,13 +186,15 @@ def test_offsets_across_the_range(flipped):
         try:
             result = trim(StubComparator(offset, flipped), strobes=5, report=quiet)
         except TrimError:
-            if trimmable(offset):
-                misses.append(f"{offset:+.1f} mV refused, but a code trims it within 1 mV")
+            if inside_fine_segment(offset):
+                misses.append(f"{offset:+.1f} mV refused inside the fine segment")
             continue
         accepted += 1
         residual = level_mv(result.code) + offset
         if abs(residual) > 1.0:
             misses.append(f"{offset:+.1f} mV given code {result.code}, residual {residual:+.2f} mV")
+        elif result.code != expected_code(offset):
+            misses.append(f"{offset:+.1f} mV given code {result.code}, not {expected_code(offset)}")
     print(f"{accepted} of {len(sweep_mv())} accepted, {len(misses)} misses")
     for miss in misses[:10]:
         print(f"  {miss}")

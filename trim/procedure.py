@@ -69,10 +69,15 @@ def trim(comparator, strobes=5, report=print):
             code = trial
         report(f"trim: bit {bit} at code {trial} decides {decision}, code now {code}")
 
+    # Codes 0 and 31 are the coarse levels. A threshold next to either lies beyond the fine
+    # segment, where no code trims the part, however far beyond it is.
+    if code in (0, CODES - 2):
+        raise TrimError(f"code {code} refused: the offset lies beyond the fine segment, between code {code} and {code + 1}")
+
     # Read the codes one below and two above again. The threshold lies between the found
     # code and the next, so those two would refuse good parts on noise alone.
-    below = max(code - 1, 0)
-    above = min(code + 2, CODES - 1)
+    below = code - 1
+    above = code + 2
     low = _read(comparator, below, strobes, trials) ^ flipped
     high = _read(comparator, above, strobes, trials) ^ flipped
     report(f"trim: check codes {below} and {above} decide {low} and {high}")

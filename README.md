@@ -56,6 +56,8 @@ Block figures that no row holds, from the schematics unless marked:
 | trim DAC fine range and coarse range at slow_cold | +3.17 and -3.26 mV (open, plan 4.5 mV), +-30.8 mV (extracted core) | comparator bench |
 | comparator regeneration, slowest, slow_cold | 44.0 ns (extracted core) | comparator bench |
 
+The trim procedure refuses a part whose offset at 27 C and 1.2 V lies beyond the trim DAC's fine segment (4.18 and 4.35 mV at typical on the extracted core), because no code between the end of the fine segment and the coarse level trims it (`doc/notes/trim.md`).
+
 A schematic figure comes from ngspice on the xschem netlists with the kit's junction areas and estimated wire loads. The real-number model does not exist yet. Every row that is not met, and every part that is not built, is listed in `signoff/pending` with its reason.
 
 ## Using it

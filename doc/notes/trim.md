@@ -5,22 +5,22 @@
 `trim/procedure.py` binary-searches `trim[4:0]` from comparator decisions taken with equal inputs, as a tester does in trim mode at 27 C and 1.2 V. It talks to the comparator through one call, `decisions(code, count)`, which returns `count` decisions (each 0 or 1) taken at that code. Each code is judged by the majority of an odd number of strobes.
 
 1. The end codes 0 and 31 are read first. Code 0 deciding low and code 31 deciding high is the normal polarity, and the opposite is a flipped polarity, which the search then inverts. Equal decisions at both ends mean the offset lies outside the trim range, and the trim fails.
-2. From trim4 down to trim0, each bit is set and kept while the trimmed offset still decides low.
+2. From trim4 down to trim0, each bit is set and kept while the trimmed offset still decides low. The result is the highest code whose trimmed offset is below zero.
+3. Codes 0 and 31 are the coarse levels and codes 1 to 30 the fine segment. A result of 0 means that the threshold lies between the coarse level of code 0 and the first fine level, and a result of 30 that it lies between the last fine level and the coarse level of code 31. Either way the offset lies beyond the fine segment, where no code trims it, and the procedure refuses the part, whatever the distance beyond. A result of 1 to 29 leaves the residual within one fine step below zero.
+4. The code one below and the code two above the result are read again. Unless they decide low and high, the procedure refuses the part: a comparator that contradicts itself (noise, a metastable latch, a level table that is not monotonic) is not given a code. The code one above is not used, because with noise of a fraction of a step it decides either way on a good part.
 
-The result is the highest code whose trimmed offset is below zero, so the residual lies within one step below zero.
-3. The code one below and the code two above the result are read again, clamped to 0 to 31. Unless they decide low and high, the procedure refuses the part: a comparator that contradicts itself (noise, a metastable latch, a level table that is not monotonic) is not given a code. The code one above is not used, because with noise of a fraction of a step it decides either way on a good part.
-
-A search takes nine comparator runs.
+A search that gives a code takes nine comparator runs.
 
 The procedure raises `TrimError` on a missing result, a wrong number of decisions, a decision other than the integers 0 and 1, or a comparator run that fails.
 
 | test | what it checks |
 |---|---|
-| test_known_offsets | codes for offsets of both signs, in fine and coarse steps, with both polarities (tests/cases/trim_offsets.csv) |
+| test_known_offsets | codes for offsets of both signs with both polarities, and refusal beyond the fine segment (tests/cases/trim_offsets.csv) |
+| test_offsets_across_the_range | offsets from -20 to +20 mV in 0.1 mV steps with both polarities: every accepted part within 1 mV, every part inside the fine segment accepted with the highest code below zero (102 of 401 accepted) |
 | test_both_signs_move_the_code_apart | +2 mV trims to code 9 and -2 mV to code 21 |
 | test_comparator_noise_refuses_few_parts | 200 stubs with 0.23 mV rms seeded noise (seed 7), majority of 5: at least 196 trimmed (199 today), every residual below 1 mV (worst 0.65 mV) |
 | test_contradicting_comparator_is_refused | a stub that decides 0 and 1 on alternate runs |
-| test_checks_read_one_below_and_two_above, test_checks_stay_inside_the_codes | which codes are read again, and that they stay inside 0 to 31 |
+| test_checks_read_one_below_and_two_above, test_checks_stay_inside_the_codes | which codes are read again, and that they stay inside 0 to 31 at both ends of the fine segment |
 | test_offset_outside_range_fails | 40 mV fails with both polarities |
 | test_missing_or_garbled_decision_fails | no result, a short list, 2, 0.5, "1", True, None |
 | test_crashed_run_fails | a comparator run that raises |
