@@ -22,11 +22,11 @@ The rows are the specification's, judged by `signoff run signoff/didymorect.toml
 | row | limit | worst figure | corner of the worst | from |
 |---|---|---|---|---|
 | sensitivity: current into 1.0 V at -13 dBm | at least 1 uA | 5.26 uA | slow_cold | schematic |
-| supply current of bias, sensor, timing, sample-and-hold, comparator | at most 0.4 uA | 0.173 uA | typical only | schematic blocks, extracted core |
+| supply current of bias, sensor, timing, sample-and-hold, comparator, with 5 fF on decision | at most 0.4 uA | 0.194 uA, and the comparator also supplies the host pin's charge, its capacitance times vdd at each rising decision | typical only | schematic blocks, extracted core |
 | bias start-up, slower of power-down, all-zero and power-up starts | at most 5 us | 4.06 us | slow_cold | schematic |
 | sensor loop phase margin at 2 and 150 uA, a hold capacitor tracking | at least 45 deg | 63.1 deg | slow_cold, 2 uA | schematic |
 | sensor loop phase margin at 2 and 150 uA, both hold capacitors holding (the project's row) | at least 45 deg | 50.6 deg | slow_cold, 2 uA | schematic sensor, extracted core |
-| hold droop over 20 us at 70 C, strobed comparator attached | within 0.5 mV | 0.189 mV | slow_cold at 70 C | extracted core |
+| hold droop over 20 us at 70 C, strobed comparator attached, with sense at the held level | within 0.5 mV | 0.189 mV | slow_cold at 70 C | extracted core |
 | trimmed offset at typical, 30 samples | within 1 mV | 0.48 mV | typical, sample 3 | extracted core |
 | trimmed offset at every corner, 90 samples | within 2 mV | 1.28 mV | slow_cold, sample 1 | extracted core |
 | search step at -15 and -5 dBm | correct | correct at every corner and power (6 runs, each from the upper end of the pair closest above 15%) | every corner | extracted core, schematic blocks, logic |
@@ -86,7 +86,7 @@ They are the logic's sequence and reset benches in Icarus, a short deck in which
 
 | configuration | row | worst figure | corner | verdict |
 |---|---|---|---|---|
-| signoff/sample_hold.toml | droop over 20 us at 70 C, with the strobed comparator attached, within 0.5 mV | -0.121 mV | fast_hot | SIGNOFF PASS |
+| signoff/sample_hold.toml | droop over 20 us at 70 C, with the strobed comparator attached and sense at the held level, within 0.5 mV | -0.121 mV | fast_hot | SIGNOFF PASS |
 | signoff/comparator.toml | charge per decision, at most 500 fC | 500.4 fC | fast_hot | SIGNOFF OPEN (`comparator:spec:charge`) |
 | signoff/trim_dac.toml | level of code 31 and of code 0, at least 20 mV each side | +30.36 and -29.99 mV | slow_cold | SIGNOFF PASS |
 
