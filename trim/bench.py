@@ -16,6 +16,12 @@ STROBES = 1
 COMMON_MODES = (0.05, 0.45)
 FORCE_OHMS = 1000
 PERIOD = 0.5
+# A compare tracks for 0.5 us after 0.4 us of precharge. At slow_cold the boosted gate of a hold switch reaches only
+# 1.2 to 1.5 V, and with the 0.15 us of the 2 MHz clock two samples of 30 left hb short of sense, which moved their
+# residual at 0.45 V by about 3 mV. The product tracks for 5 us.
+COMPARE_PERIOD = 0.9
+COMPARE_LOW = 0.495
+STEP = 0.75
 
 DECK = """trim bench
 .include "{header}"
@@ -39,24 +45,24 @@ rbypass bypass_source bypass 1k
 rrgnd rgnd vss 1k
 xsensor vdd vss rgnd sense bypass trim_mode nbias pbias sensor
 
-* tester force on sense, stepped at 0.4 us, open while trimming
+* tester force on sense, stepped between the two tracking phases of a compare, open while trimming
 vcm cm 0 0.25
 vdiff diff 0 0
-bforce force 0 v = v(cm) + v(diff) / 2 - v(diff) * min(max((time - 0.4u) / 5n, 0), 1)
+bforce force 0 v = v(cm) + v(diff) / 2 - v(diff) * min(max((time - {step}u) / 5n, 0), 1)
 rforce force sense 1e12
 
-* clock of 2 MHz, high at the start so that the first tracking phase is boosted
-vclk clk_source 0 pulse({{supply}} 0 0.1u {{edge}} {{edge}} {{0.15u - edge}} 0.5u)
+* compare clock, high at the start so that the first tracking phase is boosted
+vclk clk_source 0 pulse({{supply}} 0 0.1u {{edge}} {{edge}} {compare_low}u {compare_period}u)
 rclk clk_source clk 200
 xtiming vdd vss clk nbias pbias strobe lclk timing
 
 * phase and both step with the force
 vphase_level phase_level 0 0
-bphase phase_source 0 v = v(phase_level) * min(max((time - 0.4u) / 5n, 0), 1)
+bphase phase_source 0 v = v(phase_level) * min(max((time - {step}u) / 5n, 0), 1)
 rphase phase_source phase 1k
 vboth_early both_early 0 0
 vboth_late both_late 0 0
-bboth both_source 0 v = v(both_early) + (v(both_late) - v(both_early)) * min(max((time - 0.4u) / 5n, 0), 1)
+bboth both_source 0 v = v(both_early) + (v(both_late) - v(both_early)) * min(max((time - {step}u) / 5n, 0), 1)
 rboth both_source both 1k
 {trim_pins}
 xcore vdd vss sense clk phase both strobe trim0 trim1 trim2 trim3 trim4 nbias pbias decision core
@@ -203,10 +209,14 @@ class Bench:
 
     def _alter(self, name, value):
         if name == "vclk":
-            # Start low while trimming, so that the operating point has both capacitors on sense, and high for a
-            # residual, so that ha first tracks with a boosted gate. The rising edges stay at 0.25 us and every 0.5 us.
-            start, delay, width = (0, 0.25, 0.345) if value == "low" else (self.supply, 0.1, 0.145)
-            pulse = f"{start} {self.supply - start} {delay}u 5n 5n {width}u {PERIOD}u"
+            # Start low while trimming, so that the operating point has both capacitors on sense, with rising edges
+            # at 0.25 us and every 0.5 us. Start high for a compare, so that ha first tracks with a boosted gate,
+            # from 0.1 to 0.6 us, and hb alone from 1.0 to 1.5 us.
+            if value == "low":
+                start, delay, width, period = 0, 0.25, 0.345, PERIOD
+            else:
+                start, delay, width, period = self.supply, 0.1, COMPARE_LOW, COMPARE_PERIOD
+            pulse = f"{start} {self.supply - start} {delay}u 5n 5n {width}u {period}u"
             self.session.command(f"alter @vclk[pulse] = [ {pulse} ]")
         elif name.startswith("r"):
             self.session.command(f"alter {name} = {value}")
@@ -260,10 +270,11 @@ class Bench:
     def compare(self, difference):
         """Both capacitors take the first level, then hb alone takes the second, and the comparator decides."""
         self.set(vdiff=difference)
-        # The strobe after the 0.75 us edge ends by 0.99 us at the slowest corner, crossed ones included.
-        time = self.session.transient(1.05)
-        held = self.session.sample(time, "xcore.ha", 0.78) - self.session.sample(time, "xcore.hb", 0.78)
-        return self.read(time, 1.05, "decision"), held
+        # The strobe after the 1.5 us edge ends within 0.24 us at the slowest corner, crossed ones included.
+        edge = 0.1 + COMPARE_PERIOD + COMPARE_LOW + 0.005
+        time = self.session.transient(edge + 0.3)
+        held = self.session.sample(time, "xcore.ha", edge + 0.03) - self.session.sample(time, "xcore.hb", edge + 0.03)
+        return self.read(time, edge + 0.3, "decision"), held
 
     def offset(self, code, common_mode, span, steps):
         """Input-referred offset by bisection, from the held difference at the two bracketing decisions."""
@@ -313,7 +324,8 @@ def main():
         raise TrimError(f"{netlist} has no sensor cell")
     pins = "\n".join(f"vtrim{bit} trim{bit}_source 0 0\nrtrim{bit} trim{bit}_source trim{bit} 1k" for bit in range(5))
     deck = folder / "trim.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, root=root, supply=supply, trim_pins=pins))
+    deck.write_text(DECK.format(header=header, netlist=netlist, root=root, supply=supply, trim_pins=pins, step=STEP,
+                                compare_low=COMPARE_LOW, compare_period=COMPARE_PERIOD))
     print(f"trim: deck {deck}", flush=True)
 
     session = Session(folder / "ngspice.log")

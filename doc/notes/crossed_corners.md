@@ -77,4 +77,4 @@ What failed:
 - **Switch leakage at fast_hot_low** was 13.6 nA against the plan's 10 nA with the earlier cell. At 1.08 V the off cascade PMOS has its gate only 80 mV above its source, and its channel carried 6.4 nA beside the 6.4 nA of the cascade NMOS. A longer cascade PMOS (w=80u l=0.3u, with the earlier gate area) brings it to 9.09 nA. The attempts and the current split are in the rectifier notes (Rectifier, switches and clamp, section Leakage at low supply).
 - **Trim fine range** at slow_passives_fast, 4.18 mV, as at slow_cold (`trim_fine_range`), because the step follows n U_T and the pair's current.
 
-The lclk delay is set by an RC delay and follows the resistor corner more than the transistors: fast transistors with slow passives give 595 ns, and slow transistors with fast passives 395 ns. The slowest strobe (slow_cold_high) ends 232 ns after its clock edge, so in the trim bench the strobe after the 0.75 us edge ends by 0.98 us, and that bench reads its decision at 1.05 us.
+The lclk delay is set by an RC delay and follows the resistor corner more than the transistors: fast transistors with slow passives give 595 ns, and slow transistors with fast passives 395 ns. The slowest strobe (slow_cold_high) ends 232 ns after its clock edge, and the trim bench reads a compare's decision 0.3 us after the clock edge that starts its strobe.

@@ -34,14 +34,16 @@ Run the tests from the project root with `python3 -m pytest tests`.
 
 ## Bench
 
-`trim/bench.py` is the command of the `trim` bench. It runs once per corner and mismatch sample in one libngspice session, so that the mismatch draw is the same for the trim and for the measurement. The deck holds the core, the bias cell (enabled), the timing cell and the sensor in trim mode (trim and bypass high), with a 2 MHz clock so that a run stays short.
+`trim/bench.py` is the command of the `trim` bench. It runs once per corner and mismatch sample in one libngspice session, so that the mismatch draw is the same for the trim and for the measurement. The deck holds the core, the bias cell (enabled), the timing cell and the sensor in trim mode (trim and bypass high), with a 2 MHz clock while trimming and a 0.9 us period for each compare, so that a run stays short.
 
 1. The supply parameter is set to 1.2 V, the circuit is reset and the temperature is set to 27 C.
 2. The procedure runs with `both` high, so that both hold capacitors track `sense` together, and reads one strobe per code, the second after each operating point. The operating point can leave a hold switch off until a falling clock edge boosts its gate: on the extracted core, sample 3 at the slow process held 35 mV between the capacitors through the first strobe, so codes 0 and 31 both decided 1 and the procedure refused the sample. The procedure keeps its majority of several strobes for a tester, where it guards against noise, which a transient run does not have.
 3. The corner's supply and temperature are restored.
-4. The offset is found by bisection on a tester force of 1 kohm on `sense`. Both capacitors first take `cm + d/2`, then hb alone takes `cm - d/2` half a period later, and the comparator decides. The offset is taken from the held difference `ha - hb` read just before the strobe at the two bracketing decisions.
+4. The offset is found by bisection on a tester force of 1 kohm on `sense`. Both capacitors first track `cm + d/2` for 0.5 us, the force steps while they hold, hb alone tracks `cm - d/2` for 0.5 us after 0.4 us of precharge, and the comparator decides at the next rising edge. The offset is taken from the held difference `ha - hb` read just before the strobe at the two bracketing decisions.
 
-The bench's 2 MHz clock makes the timing cell's strobe shorter than in the product. In the trim deck at slow_cold, with or without mismatch, the strobe after the 0.75 us edge lasts 53 to 58 ns, against 100 ns in the timing bench at the 100 kHz search clock, because pbias sits at 0.677 V there against 0.693 V and the starving mirrors charge the strobe ramp about 1.7 times faster (5.7 against 3.2 mV/ns). The clock edges reaching pbias through the mirrors' gates, which do not recover within the bench's 0.5 us period, are the likely cause. No run has separated that. The comparator must therefore decide within about 54 ns at slow_cold in this bench, which is what set its tail width (`doc/notes/core.md`).
+The compare clock is slower than the trim clock because the hold switches track slowly at slow_cold. Their top plates precharge through an NMOS to about vdd less its threshold, so at 1.08 V and 0 C the boosted gates reach only 1.2 to 1.5 V. With tracking phases of 0.15 us, as at 2 MHz, two of the 30 slow_cold samples of the clean-clone CI run of commit 2405873 left hb short of sense and read residuals of 3.2 and 3.5 mV at 0.45 V. With 0.5 us the same two samples read 0.21 and 0.18 mV, and private reruns with 1 us of tracking read 0.23 and 0.17 mV. The product tracks for 5 us.
+
+The bench's fast clocks make the timing cell's strobe shorter than in the product. In the trim deck at slow_cold, with or without mismatch, the strobe lasts 53 to 58 ns (55 ns after the 1.5 us edge of a compare, sample 4), against 100 ns in the timing bench at the 100 kHz search clock, because pbias sits at 0.677 to 0.683 V there against 0.693 V and the starving mirrors charge the strobe ramp about 1.7 times faster (5.7 against 3.2 mV/ns). The clock edges reaching pbias through the mirrors' gates, which do not recover within the bench's short periods, are the likely cause. No run has separated that. The comparator must therefore decide within about 54 ns at slow_cold in this bench, which is what set its tail width (`doc/notes/core.md`).
 
 | figure | meaning |
 |---|---|
