@@ -14,7 +14,7 @@ The common-gate output (drive) sets the gate of a small PMOS (M8, 0.5 um by 0.25
 
 ### Compensation
 
-The loop has two states in every search period. While a hold capacitor tracks, sense carries 1 pF more than while both hold. The dominant pole is at sense and the second pole at drive, set by M7's current and about 8 fF. Without C5, the crossover with both holds open rose to 0.85 to 0.88 MHz at slow_cold and typical, close to the pole of drive, and left 31 to 39 deg of phase margin at 2 uA. C5 (22.3 um by 22.3 um) holds the crossover at 0.32 to 0.50 MHz in that state, and the third class-A unit raises M8's current and, through the mirror, M7's, which moves the pole of drive up. The tracking crossover is 0.17 to 0.29 MHz, against 0.15 to 0.29 MHz without C5, and at every corner and current it is within 1% of its old value or higher. M7 was lengthened so that its share of M5's feed stays about as small as before, and M3 and M5 were shortened to bring the drop back to about U_T ln 2.
+The loop has two states in every search period. While a hold capacitor tracks, sense carries 1 pF more than while both hold. The dominant pole is at sense and the second at drive, set by M7's current on about 8 fF. Without C5 the crossover with both holds open would lie near 0.85 MHz at slow_cold and typical, close to the pole of drive. C5 (22.3 um by 22.3 um) holds it at 0.32 to 0.50 MHz, and the third class-A unit raises M8's current and, through the mirror, M7's, which moves the pole of drive up and keeps the tracking crossover at 0.17 to 0.29 MHz. M7's length keeps its share of M5's feed small, and M3 and M5 set the drop near U_T ln 2. The design failure note on this margin gives the runs and the attempts.
 
 ## Slew boost
 
