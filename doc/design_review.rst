@@ -155,7 +155,7 @@ The first cut of the whole circuit was read as built (netlists, notes, bench log
    * - W4
      - serious
      - The offset moved by up to 1.2 mV between the 0.05 and 0.45 V common modes while the trim is made at one, so 7 of 30 typical samples ended beyond 1 mV.
-     - The comparator is sized for a change of at most 0.3 mV over the window and an untrimmed sigma of at most 1.2 mV. The residual is judged at both ends of the window. On the extracted core cells the change reaches 0.87 mV at slow_cold and the sigma 1.25 mV at fast_hot, with every residual within 0.99 mV (``trim_window`` and ``offset_sigma`` in ``signoff/pending``).
+     - The comparator is sized for a change of at most 0.3 mV over the window and an untrimmed sigma of at most 1.2 mV. The residual is judged at both ends of the window. On the extracted core cells the change is at most 0.28 mV and the sigma at most 1.17 mV (fast_hot) in the CI run of commit 0552c7d.
      - ``offset_trimmed_typical``, ``offset_trimmed_corners``
    * - W5
      - serious

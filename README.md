@@ -17,7 +17,7 @@ didymorect is a 915 MHz RF energy-harvesting macro on IHP SG13G2. Twelve Dickson
 
 ## Results
 
-The rows are the specification's, judged by `signoff run signoff/didymorect.toml` in the clean-clone CI run of commit 8f64a3e on this machine (`.ci/run`, 2276 s), whose circuits and benches are those of this commit. The comparator, the trim DAC and the sample and hold run from their extracted layouts (capacitance with coupling, parallel fingers merged) in every bench that uses them, and the other blocks run as schematics with the kit's junction areas and estimated wire loads. "Extracted core" below means exactly that. A dash marks a part that is not built.
+The rows are the specification's, judged by `signoff run signoff/didymorect.toml` in the clean-clone CI run of commit 0552c7d on this machine (`.ci/run`, 2217 s), whose circuits and benches are those of this commit. The comparator, the trim DAC and the sample and hold run from their extracted layouts (capacitance with coupling, parallel fingers merged) in every bench that uses them, and the other blocks run as schematics with the kit's junction areas and estimated wire loads. "Extracted core" below means exactly that. A dash marks a part that is not built.
 
 | row | limit | worst figure | corner of the worst | from |
 |---|---|---|---|---|
@@ -27,8 +27,8 @@ The rows are the specification's, judged by `signoff run signoff/didymorect.toml
 | sensor loop phase margin at 2 and 150 uA, a hold capacitor tracking | at least 45 deg | 63.1 deg | slow_cold, 2 uA | schematic |
 | sensor loop phase margin at 2 and 150 uA, both hold capacitors holding (the project's row) | at least 45 deg | 50.6 deg | slow_cold, 2 uA | schematic sensor, extracted core |
 | hold droop over 20 us at 70 C, strobed comparator attached, with sense at the held level | within 0.5 mV | 0.189 mV | slow_cold at 70 C | extracted core |
-| trimmed offset at typical, 30 samples | within 1 mV | 0.48 mV | typical, sample 3 | extracted core |
-| trimmed offset at every corner, 90 samples | within 2 mV | 1.28 mV | slow_cold, sample 1 | extracted core |
+| trimmed offset at typical, 30 samples | within 1 mV | 0.43 mV | typical, sample 5 | extracted core |
+| trimmed offset at every corner, 90 samples | within 2 mV | 0.74 mV | fast_hot, sample 29 | extracted core |
 | search step at -15 and -5 dBm | correct | correct at every corner and power (6 runs, each from the upper end of the pair closest above 15%) | every corner | extracted core, schematic blocks, logic |
 | whole search from reset at -10 dBm | at least 92% | 100% (0 0 1 2 3 4 4, as the ideal search) | typical | extracted core, schematic blocks, logic |
 | logic reset test, unknown outputs | 0 | 0 | | Icarus |
@@ -51,7 +51,8 @@ Block figures that no row holds, from the schematics unless marked:
 | tracking capacitor settled from 0.4 V above and from vss in 5 us, every corner | within 0.13 mV (-0.128 mV at fast_hot, extracted sample and hold) | settle in `make test` |
 | clamp voltage at 300 uA | 1.21 V typical, 1.26 V slow_cold | clamp bench, `doc/notes/rectifier.md` |
 | highest lv oxide voltage at -5 dBm, fast_hot | 1.39 V | stress bench, `doc/notes/rectifier.md` |
-| untrimmed offset sigma, 30 samples at typical, slow_cold, fast_hot | 1.11, 1.02, 1.24 mV (extracted core; open at fast_hot, aim 1.2 mV) | trim in the CI run of commit 8f64a3e |
+| untrimmed offset sigma, 30 samples at typical, slow_cold, fast_hot | 0.93, 0.78, 1.17 mV (extracted core, aim 1.2 mV) | trim in the CI run of commit 0552c7d |
+| change of the trimmed offset between the 0.05 and 0.45 V common modes, 90 samples | at most 0.28 mV (extracted core, aim 0.3 mV) | trim in the CI run of commit 0552c7d |
 | trim DAC levels at fast_hot: largest fine step, fine range, coarse range | 0.363 mV, +5.10 and -5.27 mV, +43.8 and -44.0 mV (extracted core) | comparator bench, `doc/notes/core.md` |
 | trim DAC fine range and coarse range at slow_cold | +3.17 and -3.26 mV (open, plan 4.5 mV), +-30.8 mV (extracted core) | comparator bench |
 | comparator regeneration, slowest, slow_cold | 44.0 ns (extracted core) | comparator bench |
@@ -70,7 +71,7 @@ Run a whole search at typical, from reset at -10 dBm, with its progress printed:
 make search
 ```
 
-It builds the netlists and the logic, runs the `search_whole` bench through `signoff sim`, reports the simulated time every half minute, and ends with the configuration that the transistors chose in each period beside the ideal search. It takes about half an hour on one core of this machine (the whole-circuit run ended after 36 minutes in the last CI run).
+It builds the netlists and the logic, runs the `search_whole` bench through `signoff sim`, reports the simulated time every half minute, and ends with the configuration that the transistors chose in each period beside the ideal search. It takes about half an hour on one core of this machine (the whole-circuit run ended after 32 minutes in the last CI run).
 
 Run the project's tests:
 
@@ -82,7 +83,7 @@ They are the logic's sequence and reset benches in Icarus, a short deck in which
 
 `make crossed` runs each block's shortest bench at four crossed corners (slow transistors at 0 C and 1.32 V, fast ones at 70 C and 1.08 V, and each process with the opposite passives), outside CI, and writes its figures to `build/crossed/figures.md`. Every row is met there, and the misses of the plan's budgets are in `doc/notes/crossed_corners.md` and `signoff/pending`.
 
-`make all` also draws the sampling core's three cells (comparator, trim_dac and sample_hold) with `layout/core.tcl` in Magic, into `build/layout/`, and merges the parallel fingers of each extracted device (`layout/merge.tcl`) into the netlists that the main configuration simulates (`doc/notes/layout.md`). Each drawn cell also has a sign-off configuration of its own, which `.ci/run` runs: DRC in the kit's KLayout deck, LVS, Magic's extraction with coupling capacitance, and one row on the cell alone, simulated on Magic's extracted cell with the other cell of the pair as a schematic. The figures are from the CI run of commit 8f64a3e:
+`make all` also draws the sampling core's three cells (comparator, trim_dac and sample_hold) with `layout/core.tcl` in Magic, into `build/layout/`, and merges the parallel fingers of each extracted device (`layout/merge.tcl`) into the netlists that the main configuration simulates (`doc/notes/layout.md`). Each drawn cell also has a sign-off configuration of its own, which `.ci/run` runs: DRC in the kit's KLayout deck, LVS, Magic's extraction with coupling capacitance, and one row on the cell alone, simulated on Magic's extracted cell with the other cell of the pair as a schematic. The figures are from the CI run of commit 0552c7d:
 
 | configuration | row | worst figure | corner | verdict |
 |---|---|---|---|---|
@@ -98,7 +99,7 @@ The picture is written by `make doc/figures/core_layout.png` (`layout/snapshot.p
 
 The whole circuit holds 211 MOS instances: 60 in the rectifier, 8 in the clamp, 8 in the bias, 19 in the sensor, 16 in the timing cell, 84 in the sampling core (its merged extracted netlists, one of them the input pair's dummies) and 16 in the kit inverters that drive the logic's outputs.
 
-A clean-clone CI run of commit 8f64a3e, alone on this machine's 8 cores, took 2276 s (38 minutes) and 289 minutes of CPU (user and system time of `.ci/run`), and ended "5 passed, 0 failed". `signoff run` took 2232 s for its rows and 33 s for its faults. The drawn cells' configurations and `make test` (113 passed, 0 failed) ran beside it and had ended after 20 minutes. The six whole-circuit step runs ended after 20.5 to 22 minutes and the 90 trim samples after 36. The critical path is the whole search from reset, which runs at a higher priority and ended after 35.7 minutes (63.6 us at 120 ps). The verdict was SIGNOFF OPEN with 16 of 25 rows met, every miss a model row in `signoff/pending`, and faults 4 of 4 caught. The runs of commits da676d9 (2181 s) and 231e8b9 (2467 s, with a few short runs beside it) were green too. Their trim residuals differ from sample to sample by up to 0.11 mV, because Magic wrote the coupling capacitors in another order in each build, which `layout/merge.tcl` now sorts. This machine ran the same whole-circuit deck about twice as fast as the one of the earlier CI runs in `doc/notes/integration.md`, where a clean-clone run of commit 9cc56aa took 4780 s, and the CI machine ran commit 4c8f9ff in 4676 s.
+A clean-clone CI run of commit 0552c7d, alone on this machine's 8 cores, took 2217 s (37 minutes) and 283 minutes of CPU (user and system time of `.ci/run`), and ended "5 passed, 0 failed". `signoff run` took 2185 s for its rows and 28 s for its faults. The drawn cells' configurations and `make test` (119 passed, 0 failed) ran beside it. The six whole-circuit step runs ended after 17.6 minutes at most, the whole search from reset, which runs at a higher priority, after 32.2 minutes, and the 90 trim samples after 35.3 minutes, which makes them the critical path since their compares track for 0.5 us (`doc/notes/trim.md`). The verdict was SIGNOFF OPEN with 17 of 26 rows met, every miss a model row in `signoff/pending`, and faults 4 of 4 caught. The run of commit 2405873 before it took 2053 s and failed the trimmed offset at the corners (`doc/notes/trim_short_tracking.md`), and the runs of commits 8f64a3e (2276 s) and da676d9 (2181 s) were green. This machine ran the same whole-circuit deck about twice as fast as the one of the earlier CI runs in `doc/notes/integration.md`, where a clean-clone run of commit 9cc56aa took 4780 s, and the CI machine ran commit 4c8f9ff in 4676 s.
 
 ## Project layout
 

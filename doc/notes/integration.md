@@ -128,3 +128,7 @@ Options that do not change the integration were measured on the same 0.6 us: `by
 ### CI run of commit da676d9
 
 A clean-clone CI run of commit da676d9, alone on this session's machine (8 cores), took 2181 s and 276 minutes of CPU, with the drawn core cells extracted and merged in every bench that uses them. The step runs ended after 18 to 20 minutes, the trim samples after 34.5 and the whole search after 34 minutes, and the faults took 30 s, because the comparator's fault now runs a short decision test instead of the whole comparator bench. Every figure of the whole-circuit runs came out as in the run of commit 9cc56aa. The run of commit 8f64a3e took 2276 s and 289 minutes of CPU, with the whole search ending after 35.7 minutes. The same 0.6 us of the whole search took 19.7 s here (schematics) against 42.2 s on the machine of the earlier runs, so this machine simulates about twice as fast, and the cuts of this section are not what brought the run under 75 minutes. By that ratio the earlier machine would take about 73 minutes for this run, which no run has measured.
+
+### CI run of commit 0552c7d
+
+A clean-clone CI run of commit 0552c7d, alone on this machine (8 cores), took 2217 s and 283 minutes of CPU. The step runs ended after 17.6 minutes at most, the whole search after 32.2 minutes and the 90 trim samples after 35.3 minutes, and the faults took 28 s. The trim samples are now the critical path, because a compare tracks for 0.5 us and simulates 1.8 us instead of 1.05 us (`doc/notes/trim.md`). The landed run of commit ae66f31 took 2303 s on the CI machine against 2276 s here for commit 8f64a3e, so the two machines run this project at about the same speed.

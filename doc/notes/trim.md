@@ -56,17 +56,15 @@ The untrimmed bisection starts within 4 mV and ends at 0.25 mV, and the residual
 
 ## Status
 
-The CI run of commit 8f64a3e (extracted core cells with merged fingers, the comparator's tail at 0.5u/1.5u, the second strobe read after each operating point) met both trim rows:
+The clean-clone CI run of commit 0552c7d (extracted core cells with merged fingers, the sensor with its 0.75 pF on sense, compares that track for 0.5 us) met both trim rows:
 
 | corner | untrimmed sigma | untrimmed range | residual range, worse common mode | codes | largest change between the common modes |
 |---|---|---|---|---|---|
-| typical | 1.11 mV | -2.52 to 2.59 mV | -0.17 to 0.48 mV | 7 to 26 | 0.43 mV |
-| slow_cold | 1.02 mV | -2.19 to 2.58 mV | -0.24 to 1.28 mV | 7 to 26 | 1.18 mV |
-| fast_hot | 1.24 mV | -2.90 to 2.83 mV | -0.21 to 0.94 mV | 8 to 26 | 0.31 mV |
+| typical | 0.93 mV | -2.93 to 1.28 mV | -0.02 to 0.43 mV | 12 to 26 | 0.25 mV |
+| slow_cold | 0.78 mV | -2.41 to 0.88 mV | -0.25 to 0.37 mV | 11 to 27 | 0.26 mV |
+| fast_hot | 1.17 mV | -3.33 to 1.56 mV | -0.22 to 0.74 mV | 12 to 26 | 0.28 mV |
 
-The run of commit da676d9, with the same circuits and the capacitors of the merged netlists in Magic's order, gave residuals up to 0.11 mV away sample by sample (worst 0.45 and 0.99 mV). The slow_cold residuals at 0.45 V move the most, because those decisions regenerate late in the bench's short strobe.
-
-The untrimmed sigma and the change between the common modes are above what was aimed at (`offset_sigma` and `trim_window` in `signoff/pending`).
+The untrimmed sigma is below the 1.2 mV and the change between the common modes below the 0.3 mV aimed at, at every corner. The sensor's new capacitor put a new chip in every sample (a sample's mismatch follows the order of the devices in the netlist), so these samples are not those of earlier runs. The run of commit 8f64a3e, with the 0.15 us tracking phase and the earlier chips, gave sigmas of 1.11, 1.02 and 1.24 mV and changes of up to 0.43, 1.18 and 0.31 mV.
 
 ### Schematic core
 

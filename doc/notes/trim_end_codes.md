@@ -14,4 +14,4 @@ The stub tests had one offset beyond the coarse level (40 mV), where both end co
 
 The procedure refuses a result of 0 or 30. A result of 1 to 29 keeps its code and its checks, and these check codes now lie inside 0 to 31 without clamping. `test_offsets_across_the_range` trims the 401 offsets with both polarities and a majority of 5: 102 are accepted, each with the highest code below zero and a residual within one fine step, and the rest raise `TrimError`. The gap cases in `tests/cases/trim_offsets.csv` now expect a refusal, with four more just beyond each end of the fine segment.
 
-No circuit changed. In the CI run of commit 8f64a3e on the extracted core, the 90 trim samples took codes 7 to 26 at 27 C and 1.2 V, all inside the fine segment, so the new rule would have refused none of them.
+No circuit changed. On the extracted core the 90 trim samples took codes 7 to 26 at 27 C and 1.2 V in the CI run of commit 8f64a3e, all inside the fine segment, and 11 to 27 with the new rule in the CI run of commit 0552c7d, where it refused none.
